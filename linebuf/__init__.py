@@ -1,0 +1,1 @@
+"""Measurements, models and production procedures of the line buffer."""
