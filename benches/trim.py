@@ -1,0 +1,47 @@
+"""Production trim of one mismatch sample: the search on operating points, offsets from whole-circuit transients."""
+
+import sys
+
+sys.path.insert(0, str(__import__("pathlib").Path(__file__).resolve().parent.parent))
+from linebuf import harness, trim  # noqa: E402
+
+# A higher code puts more unit currents on fold_a, which moves the offset this way.
+DIRECTION = +1
+DRIFT_TEMPS = (-40, 85)
+
+OFFSET_OP = """
+.control
+op
+print v(out)-v(inp)
+.endc
+"""
+
+
+def offset_at(levels, code, temp=None):
+    analysis = OFFSET_OP if temp is None else OFFSET_OP.replace("op\n", f"option temp={temp}\nop\n", 1)
+    text = harness.run(f"offset_code{code}" + ("" if temp is None else f"_{temp}c"), harness.held_body(levels, code, analysis))
+    return harness.value(text, r"v\(out\)-v\(inp\)")
+
+
+def main():
+    untrimmed = harness.pump_transient(16)
+    print("* search decisions on operating points with vx and vg held at the untrimmed transient's levels")
+    print(f"offset_untrimmed_mv = {abs(untrimmed['offset']) * 1e3:.4f}")
+    print(f"offset_untrimmed_held_mv = {abs(offset_at(untrimmed, 16)) * 1e3:.4f}")
+
+    result = trim.search(lambda code: offset_at(untrimmed, code), DIRECTION)
+    print(f"trim_code = {result.code}")
+    print(f"search_offset_mv = {result.offset * 1e3:.4f}")
+
+    trimmed = harness.pump_transient(result.code)
+    print(f"offset_trimmed_mv = {abs(trimmed['offset']) * 1e3:.4f}")
+
+    # Drift with the 27 C code held; vx and vg stay at the 27 C levels, so the pump's own drift is left out.
+    cold, hot = (offset_at(trimmed, result.code, temp) for temp in DRIFT_TEMPS)
+    print(f"offset_m40_mv = {cold * 1e3:.4f}")
+    print(f"offset_85_mv = {hot * 1e3:.4f}")
+    print(f"drift_uv_per_c = {abs(hot - cold) / (DRIFT_TEMPS[1] - DRIFT_TEMPS[0]) * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    main()

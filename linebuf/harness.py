@@ -1,0 +1,93 @@
+"""Running ngspice for the command benches: the pump transient, and the circuit with its doubler outputs held."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PUMP_TRANSIENT_US = 40
+
+
+def folder():
+    return Path(os.environ["SIGNOFF_DIR"])
+
+
+def run(name, body):
+    """Run one deck in the bench's folder and return its output. Any ngspice error raises."""
+    deck = folder() / f"{name}.sp"
+    deck.write_text(f"* {name}\n.include \"{os.environ['SIGNOFF_HEADER']}\"\n{body}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder(), capture_output=True, text=True)
+    (folder() / f"{name}.log").write_text(done.stdout + done.stderr)
+    errors = [line for line in (done.stdout + done.stderr).split("\n") if re.match(r"\s*(Error|.*fatal)", line, re.I)]
+    if done.returncode != 0 or errors:
+        raise RuntimeError(f"ngspice failed in {name}: {errors[:2] or done.returncode}; see {folder() / name}.log")
+    return done.stdout
+
+
+def value(text, name):
+    match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", text)
+    if not match:
+        raise ValueError(f"ngspice printed no {name}")
+    number = float(match[1])
+    if number != number:
+        raise ValueError(f"{name} is not a number")
+    return number
+
+
+def cells(path=None):
+    """The netlist that signoff gave, optionally with vx and vg held at fixed levels inside the core."""
+    return Path(path or os.environ["SIGNOFF_NETLIST"]).read_text()
+
+
+def held(netlist_text, vx, vg):
+    """Insert sources on the doubler outputs into the core's subcircuit."""
+    match = re.search(r"(?ims)^\.subckt\s+linebuf_core\b.*?^(?=\.ends)", netlist_text)
+    if not match:
+        raise ValueError("the netlist has no linebuf_core")
+    sources = f"vhold_x vx vss dc {vx:.6f}\nvhold_g vg vss dc {vg:.6f}\n"
+    return netlist_text[:match.end()] + sources + netlist_text[match.end():]
+
+
+def trim_sources(code):
+    return "\n".join(f"vtrim{bit} trim{bit} 0 dc {{vdd*{(code >> bit) & 1}}}" for bit in range(5))
+
+
+def pump_transient(code=16, extra=""):
+    """The whole circuit from power-up at mid-supply input: idle vx, vg and the offset, averaged over 30 clock periods."""
+    stop = PUMP_TRANSIENT_US
+    body = f"""
+.include "{os.environ['SIGNOFF_NETLIST']}"
+.include "{ROOT}/cells/linebuf.spice"
+.include "{ROOT}/benches/environment.spice"
+.options reltol=1e-6 vntol=1e-9
+xdut vdd 0 inp out out clk ibias trim4 trim3 trim2 trim1 trim0 vddx linebuf
+vinput input_source 0 pwl(0 0 2u {{vdd/2}})
+rinput input_source inp 600
+{trim_sources(code)}
+{extra}
+.tran 10n {stop}u 0 2n
+.save v(out) v(inp) v(vddx) v(xdut.xcore.vx) v(xdut.xcore.vg)
+.meas tran level_vx avg v(xdut.xcore.vx) from={stop - 3}u to={stop}u
+.meas tran level_vg avg v(xdut.xcore.vg) from={stop - 3}u to={stop}u
+.meas tran level_vddx avg v(vddx) from={stop - 3}u to={stop}u
+.meas tran level_offset avg v(out,inp) from={stop - 3}u to={stop}u
+"""
+    text = run(f"pump_code{code}", body)
+    return {name: value(text, f"level_{name}") for name in ("vx", "vg", "vddx", "offset")}
+
+
+def held_body(levels, code, analysis, input_line="vinput input_source 0 dc {vdd/2}", loop="out"):
+    """A deck body of the circuit with the clock stopped and vx, vg held at a pump transient's levels."""
+    netlist = folder() / "held_cells.spice"
+    netlist.write_text(held(cells(), levels["vx"], levels["vg"]))
+    return f"""
+.include "{netlist}"
+.include "{ROOT}/cells/linebuf.spice"
+.include "{ROOT}/benches/environment_held.spice"
+xdut vdd 0 inp {loop} out clk ibias trim4 trim3 trim2 trim1 trim0 vddx linebuf
+{input_line}
+rinput input_source inp 600
+{trim_sources(code)}
+{analysis}
+"""
