@@ -1,7 +1,11 @@
 * Line buffer top level
-.include cells/linebuf_core.spice
-.include cells/linebuf_output.spice
-.include cells/linebuf_trim.spice
+* The core's own file holds no includes, because signoff copies listed cells into each run folder.
+.include linebuf_clock.spice
+.include linebuf_pump.spice
+.include linebuf_input.spice
+.include linebuf_core.spice
+.include linebuf_output.spice
+.include linebuf_trim.spice
 
 .subckt linebuf vdd vss inp inn out clk ibias trim4 trim3 trim2 trim1 trim0 vddx
 xcore vdd vss vddx inp inn clk ibias nbias fold_a fold_b iout_p iout_n linebuf_core
