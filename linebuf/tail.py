@@ -1,0 +1,152 @@
+"""Tail fingers of the input pair, found by their nets in a netlist."""
+
+import math
+import re
+from dataclasses import dataclass, field
+
+TAIL_MODEL = "sky130_fd_pr__pfet_g5v0d10v5"
+HOLDERS = ("linebuf_input", "linebuf_core")
+TAIL_NET = "tail"
+SOURCE_NET = "vddx"
+
+
+class TailError(RuntimeError):
+    pass
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+
+
+@dataclass
+class Device:
+    name: str
+    nets: list
+    model: str
+
+
+def logical_lines(text):
+    """Join continuations, drop comments, fold to lower case."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].split("$ ", 1)[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise TailError("netlist begins with a continuation line")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def parse(text):
+    subcircuits = {}
+    current = None
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            if current is not None:
+                raise TailError(f"subckt {words[1]} opens inside {current.name}")
+            current = Subcircuit(words[1], [word for word in words[2:] if "=" not in word])
+            subcircuits[current.name] = current
+        elif words[0] == ".ends":
+            if current is None:
+                raise TailError(".ends without .subckt")
+            current = None
+        elif current is not None and words[0][0] in "xm":
+            current.devices.append(device(words))
+    if current is not None:
+        raise TailError(f"subckt {current.name} is not closed")
+    return subcircuits
+
+
+def device(words):
+    positional = [word for word in words[1:] if "=" not in word]
+    if len(positional) < 2:
+        raise TailError(f"instance {words[0]} has no model")
+    return Device(words[0], positional[:-1], positional[-1])
+
+
+def leaf(net):
+    """Last part of an extracted hierarchical net name (xinput/tail, xinput.tail)."""
+    return re.split(r"[/.]", net)[-1]
+
+
+def is_finger(device):
+    if device.model != TAIL_MODEL or len(device.nets) != 4:
+        return False
+    drain, _, source, _ = device.nets
+
+    # Extraction may name either diffusion the drain, so both orders count.
+    ends = {leaf(drain), leaf(source)}
+    return ends == {TAIL_NET, SOURCE_NET}
+
+
+def fingers(subcircuit):
+    return [device for device in subcircuit.devices if is_finger(device)]
+
+
+def count_expected(schematic_text):
+    """Number of tail fingers drawn in the input stage's schematic."""
+    subcircuits = parse(schematic_text)
+    if "linebuf_input" not in subcircuits:
+        raise TailError("schematic has no subckt linebuf_input")
+    count = len(fingers(subcircuits["linebuf_input"]))
+    if count == 0:
+        raise TailError("schematic of linebuf_input has no tail finger")
+    return count
+
+
+def vector(path, device):
+    if device.name.startswith("x"):
+        return f"@m.{path}.{device.name}.m{TAIL_MODEL}[id]"
+    return f"@m.{path}.{device.name}[id]"
+
+
+def tail_vectors(netlist_text, top_instance, expected, top="linebuf"):
+    """Drain-current vectors of every tail finger below top_instance.
+
+    top_instance is the bench's instance of subckt `top` (for example xdut).
+    Raises unless exactly `expected` fingers are found.
+    """
+    subcircuits = parse(netlist_text)
+    if top not in subcircuits:
+        raise TailError(f"netlist has no subckt {top}")
+    found = []
+
+    def walk(name, path, depth):
+        if depth > len(subcircuits):
+            raise TailError(f"subckt {name} instantiates itself")
+        subcircuit = subcircuits[name]
+        if name in HOLDERS:
+            found.extend(vector(path, device) for device in fingers(subcircuit))
+        for device in subcircuit.devices:
+            if device.name.startswith("x") and device.model in subcircuits:
+                walk(device.model, f"{path}.{device.name}", depth + 1)
+
+    walk(top, top_instance.lower(), 0)
+    if not found:
+        raise TailError(f"no tail finger (drain {TAIL_NET}, source {SOURCE_NET}) below {top_instance}")
+    if len(found) != expected:
+        raise TailError(f"found {len(found)} tail fingers below {top_instance}, the schematic has {expected}")
+    return found
+
+
+def total(currents):
+    """Tail current from the fingers' drain currents.
+
+    A finger listed with drain and source swapped reads with the opposite
+    sign, so magnitudes are summed.
+    """
+    values = list(currents.values()) if hasattr(currents, "values") else list(currents)
+    if not values:
+        raise TailError("no finger current")
+    for value in values:
+        if value is None or isinstance(value, bool) or not math.isfinite(value):
+            raise TailError(f"finger current {value!r}")
+    return sum(abs(value) for value in values)

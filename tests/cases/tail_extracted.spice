@@ -1,0 +1,12 @@
+* Extracted core, flat, devices renumbered, one finger with drain and source swapped
+
+.subckt linebuf_core vdd vss vddx inp inn clk ibias nbias fold_a fold_b iout_p iout_n
+X0 xinput/tail xinput/pbias vddx vddx sky130_fd_pr__pfet_g5v0d10v5 ad=5.8 pd=40.58 as=5.8 ps=40.58 w=20 l=2
+X1 fold_a inp xinput/tail vddx sky130_fd_pr__pfet_g5v0d10v5 ad=145 pd=1001 as=145 ps=1001 w=500 l=1
+X2 vddx xinput/pbias xinput/tail vddx sky130_fd_pr__pfet_g5v0d10v5 ad=5.8 pd=40.58 as=5.8 ps=40.58 w=20 l=2
+X3 xinput.tail xinput/pbias vddx vddx sky130_fd_pr__pfet_g5v0d10v5 ad=5.8 pd=40.58 as=5.8 ps=40.58 w=20 l=2
+X4 fold_b inn xinput/tail vddx sky130_fd_pr__pfet_g5v0d10v5 ad=145 pd=1001 as=145 ps=1001 w=500 l=1
+X5 xinput/pbias xinput/pbias vddx vddx sky130_fd_pr__pfet_g5v0d10v5 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=2
+X6 xinput/tail xinput/pbias vddx vddx sky130_fd_pr__pfet_g5v0d10v5 ad=5.8 pd=40.58 as=5.8 ps=40.58 w=20 l=2
+X7 xinput/net_tail xinput/pbias vddx vddx sky130_fd_pr__pfet_g5v0d10v5 ad=5.8 pd=40.58 as=5.8 ps=40.58 w=20 l=2
+.ends
