@@ -1,4 +1,63 @@
-* Placeholder until the block is written
+* Line buffer input stage: PMOS pair in the Vddx well, folded NMOS cascode
 .subckt linebuf_input vdd vss vddx inp inn ibias nbias fold_a fold_b iout_p iout_n
-rstub vdd vss 1e12
-.ends
+
+* bias diode
+xfeed ibias nbias sky130_fd_pr__res_generic_po w=0.33 l=0.33  $ minimum poly link, keeps the pin and the diode node apart
+xbias nbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2  $ the macro's bias diode, 10 uA
+
+* tail reference
+xtailref ptail nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2  $ 5 uA from the 10 uA diode
+xtaildio ptail ptail vddx vddx sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 ad=18 as=18 pd=61.2 ps=61.2  $ one tail finger, 5 uA
+
+* tail
+xtail0 tail ptail vddx vddx sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 ad=18 as=18 pd=61.2 ps=61.2  $ long L and weak inversion hold the current within 3 % down to 0.35 V
+xtail1 tail ptail vddx vddx sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 ad=18 as=18 pd=61.2 ps=61.2  $ long L and weak inversion hold the current within 3 % down to 0.35 V
+xtail2 tail ptail vddx vddx sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 ad=18 as=18 pd=61.2 ps=61.2  $ long L and weak inversion hold the current within 3 % down to 0.35 V
+xtail3 tail ptail vddx vddx sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 ad=18 as=18 pd=61.2 ps=61.2  $ long L and weak inversion hold the current within 3 % down to 0.35 V
+
+* input pair
+xpaira0 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
+xpaira1 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
+xpaira2 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
+xpaira3 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
+xpaira4 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
+xpaira5 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
+xpaira6 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
+xpaira7 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
+xpaira8 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
+xpaira9 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
+xpairb0 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
+xpairb1 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
+xpairb2 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
+xpairb3 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
+xpairb4 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
+xpairb5 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
+xpairb6 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
+xpairb7 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
+xpairb8 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
+xpairb9 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
+
+* sink and cascode references
+xfoldref pref nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.8 l=2 ad=1.08 as=1.08 pd=4.8 ps=4.8  $ 4.5 uA
+xprefdio pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4.5 uA, strong inversion for matching
+xpsink nsink pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4.5 uA into the sink diode
+xpcasc ncasc pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4.5 uA into the cascode bias stack
+xsinkdio nsink nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2  $ one sink finger
+xcascrep nrep nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2  $ sink replica sets the folding node level
+xcascdio ncasc ncasc nrep vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=3.6 as=3.6 pd=13.2 ps=13.2  $ a quarter of the cascode density gap lifts the folding nodes above the sink's Vdsat
+
+* folding sinks
+xsinka0 fold_a nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2  $ 18 uA in four fingers, 320 um2 against flicker noise
+xsinka1 fold_a nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2  $ 18 uA in four fingers, 320 um2 against flicker noise
+xsinka2 fold_a nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2  $ 18 uA in four fingers, 320 um2 against flicker noise
+xsinka3 fold_a nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2  $ 18 uA in four fingers, 320 um2 against flicker noise
+xsinkb0 fold_b nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2  $ 18 uA in four fingers, 320 um2 against flicker noise
+xsinkb1 fold_b nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2  $ 18 uA in four fingers, 320 um2 against flicker noise
+xsinkb2 fold_b nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2  $ 18 uA in four fingers, 320 um2 against flicker noise
+xsinkb3 fold_b nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2  $ 18 uA in four fingers, 320 um2 against flicker noise
+
+* cascodes
+xcasca iout_p ncasc fold_a vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=24 as=24 pd=81.2 ps=81.2  $ 9 uA in weak inversion, low Vdsat
+xcascb iout_n ncasc fold_b vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=24 as=24 pd=81.2 ps=81.2  $ 9 uA in weak inversion, low Vdsat
+
+.ends linebuf_input
