@@ -1,4 +1,117 @@
-* Placeholder until the block is written
+* Line buffer offset trim DAC
+
+* One unit sink, four long 5 V devices in series (W = 1.25, total L = 80, 100 um2)
+.subckt linebuf_trim_unit drain gate source
+* area for 0.82 mV sigma Vth, W/L 1/64 for gm/Id near 5.5 at 68 nA
+xs1 drain gate mid1 source sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=20 ad=0.63 as=0.38 pd=3.5 ps=0.6
+xs2 mid1 gate mid2 source sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=20 ad=0.38 as=0.38 pd=0.6 ps=0.6
+xs3 mid2 gate mid3 source sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=20 ad=0.38 as=0.38 pd=0.6 ps=0.6
+xs4 mid3 gate source source sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=20 ad=0.38 as=0.63 pd=0.6 ps=3.5
+.ends
+
 .subckt linebuf_trim vdd vss nbias trim4 trim3 trim2 trim1 trim0 fold_a fold_b
-rstub vdd vss 1e12
+
+* Reference from nbias
+* W = 2 of the W = 4 bias diode, 5 uA, wider than needed to keep the ratio's mismatch near 2.6 %
+xmref pref nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.0 as=1.0 pd=5.0 ps=5.0
+* PMOS diode, four fingers, wide to hold pref above 0.4 V at ss, -40 C, 1.62 V
+xpd1 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpd2 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpd3 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpd4 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* The width of xpset alone sets the unit current (Iu = I(xmref) x W / 32 / 8).
+* Retune it from the measured gm1 so that the trim step is 2 Iu / gm1 = 0.567 mV.
+* Its drain area also carries the gate line's wire load, about 40 fF over the array.
+xpset ngate pref vdd vdd sky130_fd_pr__pfet_01v8 w=2.76 l=4 ad=35 as=0.80 pd=40 ps=8.58
+
+* Unit reference diode, eight units
+xref1 ngate ngate vss linebuf_trim_unit
+xref2 ngate ngate vss linebuf_trim_unit
+xref3 ngate ngate vss linebuf_trim_unit
+xref4 ngate ngate vss linebuf_trim_unit
+xref5 ngate ngate vss linebuf_trim_unit
+xref6 ngate ngate vss linebuf_trim_unit
+xref7 ngate ngate vss linebuf_trim_unit
+xref8 ngate ngate vss linebuf_trim_unit
+
+* Bit 0, one unit
+xu0 leg0 ngate vss linebuf_trim_unit
+
+* Bit 1, two units
+xu1 leg1 ngate vss linebuf_trim_unit
+xu2 leg1 ngate vss linebuf_trim_unit
+
+* Bit 2, four units
+xu3 leg2 ngate vss linebuf_trim_unit
+xu4 leg2 ngate vss linebuf_trim_unit
+xu5 leg2 ngate vss linebuf_trim_unit
+xu6 leg2 ngate vss linebuf_trim_unit
+
+* Bit 3, eight units
+xu7 leg3 ngate vss linebuf_trim_unit
+xu8 leg3 ngate vss linebuf_trim_unit
+xu9 leg3 ngate vss linebuf_trim_unit
+xu10 leg3 ngate vss linebuf_trim_unit
+xu11 leg3 ngate vss linebuf_trim_unit
+xu12 leg3 ngate vss linebuf_trim_unit
+xu13 leg3 ngate vss linebuf_trim_unit
+xu14 leg3 ngate vss linebuf_trim_unit
+
+* Bit 4, sixteen units
+xu15 leg4 ngate vss linebuf_trim_unit
+xu16 leg4 ngate vss linebuf_trim_unit
+xu17 leg4 ngate vss linebuf_trim_unit
+xu18 leg4 ngate vss linebuf_trim_unit
+xu19 leg4 ngate vss linebuf_trim_unit
+xu20 leg4 ngate vss linebuf_trim_unit
+xu21 leg4 ngate vss linebuf_trim_unit
+xu22 leg4 ngate vss linebuf_trim_unit
+xu23 leg4 ngate vss linebuf_trim_unit
+xu24 leg4 ngate vss linebuf_trim_unit
+xu25 leg4 ngate vss linebuf_trim_unit
+xu26 leg4 ngate vss linebuf_trim_unit
+xu27 leg4 ngate vss linebuf_trim_unit
+xu28 leg4 ngate vss linebuf_trim_unit
+xu29 leg4 ngate vss linebuf_trim_unit
+xu30 leg4 ngate vss linebuf_trim_unit
+
+* Steering switches
+* Width follows the bit's weight, so every unit sees the same drop of about 1 mV.
+* Unequal drops would shift the units' currents on their knee and bend the carry step.
+* The fold_a and fold_b drains carry about 15 fF of wire each, folded into ad.
+xa0 fold_a on0 leg0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=2.0 as=0.5 pd=5 ps=3
+xb0 fold_b off0 leg0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=2.0 as=0.5 pd=5 ps=3
+xa1 fold_a on1 leg1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=2.5 as=1.0 pd=6 ps=5
+xb1 fold_b off1 leg1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=2.5 as=1.0 pd=6 ps=5
+xa2 fold_a on2 leg2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=3.5 as=2.0 pd=10 ps=9
+xb2 fold_b off2 leg2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=3.5 as=2.0 pd=10 ps=9
+xa3 fold_a on3 leg3 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=5.5 as=4.0 pd=18 ps=17
+xb3 fold_b off3 leg3 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=5.5 as=4.0 pd=18 ps=17
+xa4 fold_a on4 leg4 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=9.5 as=8.0 pd=34 ps=33
+xb4 fold_b off4 leg4 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=9.5 as=8.0 pd=34 ps=33
+
+* Bit drivers, 1.8 V inverters for static levels
+* long channels keep the crowbar current small while a bit pin settles
+xin0 off0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xip0 off0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xon0 on0 off0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xop0 on0 off0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xin1 off1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xip1 off1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xon1 on1 off1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xop1 on1 off1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xin2 off2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xip2 off2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xon2 on2 off2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xop2 on2 off2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xin3 off3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xip3 off3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xon3 on3 off3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xop3 on3 off3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xin4 off4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xip4 off4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xon4 on4 off4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xop4 on4 off4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 .ends
