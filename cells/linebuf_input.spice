@@ -44,7 +44,7 @@ xpsink nsink pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd
 xpcasc ncasc pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4.5 uA into the cascode bias stack
 xsinkdio nsink nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2  $ one sink finger
 xcascrep nrep nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2  $ sink replica sets the folding node level
-xcascdio ncasc ncasc nrep vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=3.6 as=3.6 pd=13.2 ps=13.2  $ a quarter of the cascode density gap lifts the folding nodes above the sink's Vdsat
+xcascdio ncasc ncasc nrep vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=3.6 as=3.6 pd=13.2 ps=13.2  $ denser than the cascodes, so the folding nodes sit above the sink Vdsat
 
 * folding sinks
 xsinka0 fold_a nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2  $ 18 uA in four fingers, 320 um2 against flicker noise
@@ -57,7 +57,7 @@ xsinkb2 fold_b nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=
 xsinkb3 fold_b nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2  $ 18 uA in four fingers, 320 um2 against flicker noise
 
 * cascodes
-xcasca iout_p ncasc fold_a vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=24 as=24 pd=81.2 ps=81.2  $ 9 uA in weak inversion, low Vdsat
-xcascb iout_n ncasc fold_b vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=24 as=24 pd=81.2 ps=81.2  $ 9 uA in weak inversion, low Vdsat
+xcasca iout_p ncasc fold_a vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=24 as=24 pd=81.2 ps=81.2  $ 8 uA, wide and long for a low Vdsat and high gain
+xcascb iout_n ncasc fold_b vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=24 as=24 pd=81.2 ps=81.2  $ 8 uA, wide and long for a low Vdsat and high gain
 
 .ends linebuf_input
