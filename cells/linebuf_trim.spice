@@ -2,7 +2,8 @@
 
 * One unit sink, four long 5 V devices in series (W = 1.25, total L = 80, 100 um2)
 .subckt linebuf_trim_unit drain gate source
-* area for 0.82 mV sigma Vth, W/L 1/64 for gm/Id near 5.5 at 68 nA
+* area for 0.82 mV sigma Vth, W/L 1/64 for gm/Id near 5.8 at 68 nA, which gave
+* 0.54 % sigma of unit current in a 60-unit tt_mm run (seed 7). The knee is near 0.3 V.
 xs1 drain gate mid1 source sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=20 ad=0.63 as=0.38 pd=3.5 ps=0.6
 xs2 mid1 gate mid2 source sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=20 ad=0.38 as=0.38 pd=0.6 ps=0.6
 xs3 mid2 gate mid3 source sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=20 ad=0.38 as=0.38 pd=0.6 ps=0.6
@@ -12,16 +13,18 @@ xs4 mid3 gate source source sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=20 ad=0.38 as=
 .subckt linebuf_trim vdd vss nbias trim4 trim3 trim2 trim1 trim0 fold_a fold_b
 
 * Reference from nbias
-* W = 2 of the W = 4 bias diode, 5 uA, wider than needed to keep the ratio's mismatch near 2.6 %
+* W = 2 against the W = 4 bias diode, about 5 uA, wide to hold the ratio's mismatch near 3 % (hand estimate)
 xmref pref nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.0 as=1.0 pd=5.0 ps=5.0
-* PMOS diode, four fingers, wide to hold pref above 0.4 V at ss, -40 C, 1.62 V
+* PMOS diode, four fingers, wide so that xmref keeps 0.37 V at ss, -40 C, 1.62 V
 xpd1 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpd2 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpd3 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpd4 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* The width of xpset alone sets the unit current (Iu = I(xmref) x W / 32 / 8).
-* Retune it from the measured gm1 so that the trim step is 2 Iu / gm1 = 0.567 mV.
+* The width of xpset alone sets the unit current, 68.5 nA at W = 2.76 (tt, 27 C).
+* Iu moves about 15 nA per um near this width, less than in proportion because
+* narrow PMOS bins run stronger. Retune it from the measured gm1 for a trim step
+* 2 Iu / gm1 of 0.567 mV.
 * Its drain area also carries the gate line's wire load, about 40 fF over the array.
 xpset ngate pref vdd vdd sky130_fd_pr__pfet_01v8 w=2.76 l=4 ad=35 as=0.80 pd=40 ps=8.58
 
