@@ -6,7 +6,6 @@ from dataclasses import dataclass, field
 
 CODES = 32
 BITS = 5
-UNTRIMMED = 16
 ABSURD_VOLTS = 1.0
 
 
