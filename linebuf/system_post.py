@@ -31,8 +31,8 @@ def settle_time(times, values, final, band, start, end):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     log_text = (folder / "run.log").read_text()
-    columns = spectrum.read_wrdata(folder / "system.dat", 4)
-    times, out, inp, vddx, vdd = columns[0], columns[1], columns[2], columns[3], columns[4]
+    times, waves = spectrum.read_wrdata(folder / "system.dat", ["out", "inp", "vddx", "vdd"])
+    out, vddx, vdd = waves["out"], waves["vddx"], waves["vdd"]
 
     # power-up and start-up
     supply_up = times[np.argmax(vdd >= 1.6)]
