@@ -38,13 +38,13 @@ xpairb8 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 
 xpairb9 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
 
 * sink and cascode references
-xfoldref pref nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.8 l=2 ad=1.08 as=1.08 pd=4.8 ps=4.8  $ 4.5 uA
-xprefdio pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4.5 uA, strong inversion for matching
-xpsink nsink pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4.5 uA into the sink diode
-xpcasc ncasc pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4.5 uA into the cascode bias stack
+xfoldref pref nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.6 l=4 ad=2.16 as=2.16 pd=8.4 ps=8.4  $ 4.5 uA, long against the drain swing between corners
+xprefdio pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 4.5 uA, strong inversion for matching
+xpsink nsink pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 4.5 uA into the sink diode
+xpcasc ncasc pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 4.5 uA into the cascode bias stack
 xsinkdio nsink nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2  $ one sink finger
-xcascrep nrep nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2  $ sink replica sets the folding node level
-xcascdio ncasc ncasc nrep vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=3.6 as=3.6 pd=13.2 ps=13.2  $ denser than the cascodes, so the folding nodes sit above the sink Vdsat
+xcascres nrep vss vss sky130_fd_pr__res_high_po w=0.35 l=97  $ about 93 kOhm, 4.5 uA puts the folding nodes near 0.4 V
+xcascdio ncasc ncasc nrep vss sky130_fd_pr__nfet_g5v0d10v5 w=22.5 l=2 ad=13.5 as=13.5 pd=46.2 ps=46.2  $ the cascodes' density, so the folding nodes sit at the resistor's drop
 
 * folding sinks
 xsinka0 fold_a nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2  $ 18 uA in four fingers, 320 um2 against flicker noise
