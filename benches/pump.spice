@@ -30,7 +30,7 @@ xpump vdd 0 ph1 ph1b ph2 ph2b nbias vx vr vg vddx linebuf_pump
 .save v(clk) v(ph1) v(ph1b) v(ph2) v(ph2b) v(xclock.clk_n) v(xclock.clk_p) v(xclock.back1)
 .save v(xclock.back2) v(xclock.nor1_mid) v(xclock.nor2_mid) v(xclock.phase1) v(xclock.phase2)
 .save v(xclock.p1_d1) v(xclock.p2_d1) v(xclock.p1_pre) v(xclock.p1b_pre) v(xclock.p2_pre)
-.save v(xclock.p2b_pre)
+.save v(xclock.p2b_pre) v(xclock.p1_match) v(xclock.p2_match)
 
 .control
 * The pump needs no tight tolerances, and they cost most of the run time here.
@@ -86,16 +86,17 @@ let stress_1v8_v = larger(stress_1v8_v, span(v(xclock.phase1), v(xclock.p1_d1)))
 let stress_1v8_v = larger(stress_1v8_v, span(v(xclock.p1_d1), v(xclock.back1)))
 let stress_1v8_v = larger(stress_1v8_v, span(v(xclock.back1), v(xclock.p1_pre)))
 let stress_1v8_v = larger(stress_1v8_v, span(v(xclock.p1_pre), v(ph1)))
-let stress_1v8_v = larger(stress_1v8_v, span(v(xclock.p1_d1), v(xclock.p1b_pre)))
+let stress_1v8_v = larger(stress_1v8_v, span(v(xclock.p1_d1), v(xclock.p1_match)))
+let stress_1v8_v = larger(stress_1v8_v, span(v(xclock.p1_match), v(xclock.p1b_pre)))
 let stress_1v8_v = larger(stress_1v8_v, span(v(xclock.p1b_pre), v(ph1b)))
 let stress_1v8_v = larger(stress_1v8_v, span(v(xclock.phase2), v(xclock.p2_d1)))
 let stress_1v8_v = larger(stress_1v8_v, span(v(xclock.p2_d1), v(xclock.back2)))
 let stress_1v8_v = larger(stress_1v8_v, span(v(xclock.back2), v(xclock.p2_pre)))
 let stress_1v8_v = larger(stress_1v8_v, span(v(xclock.p2_pre), v(ph2)))
-let stress_1v8_v = larger(stress_1v8_v, span(v(xclock.p2_d1), v(xclock.p2b_pre)))
+let stress_1v8_v = larger(stress_1v8_v, span(v(xclock.p2_d1), v(xclock.p2_match)))
+let stress_1v8_v = larger(stress_1v8_v, span(v(xclock.p2_match), v(xclock.p2b_pre)))
 let stress_1v8_v = larger(stress_1v8_v, span(v(xclock.p2b_pre), v(ph2b)))
 
-echo "follower_vds_v = $&follower_vds_v"
 echo "headroom_v = $&headroom_v"
 echo "ripple_mvpp = $&ripple_mvpp"
 echo "settle_us = $&settle_us"

@@ -1,0 +1,90 @@
+* Line buffer charge pump: drain doubler, gate doubler on the replica rail, native follower
+
+.subckt linebuf_pump vdd vss ph1 ph1b ph2 ph2b nbias vx vr vg vddx
+
+* drain doubler, vdd to vx
+xdrain_n1 fly_a fly_b vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=10 as=10 pd=22 ps=22
+* 20/0.5: charges 15 pF within the half period at 1.62 V of drive
+xdrain_n2 fly_b fly_a vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=10 as=10 pd=22 ps=22
+* 20/0.5: mirror of xdrain_n1
+xdrain_p1 fly_a fly_b vx vx sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=20 as=20 pd=44 ps=44
+* 40/0.5: about 1 kOhm at |Vgs| = Vdd, slow, cold, so it adds little to 1/(2 f C)
+xdrain_p2 fly_b fly_a vx vx sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=20 as=20 pd=44 ps=44
+* 40/0.5: mirror of xdrain_p1
+xdrain_fly_a fly_a ph1 sky130_fd_pr__cap_mim_m3_1 w=86.45 l=86.45
+* 15 pF: 1/(2 f C) = 3.3 kOhm, about 80 mV lost at 25 uA
+xdrain_fly_b fly_b ph1b sky130_fd_pr__cap_mim_m3_1 w=86.45 l=86.45
+* 15 pF: mirror of xdrain_fly_a
+xdrain_out vx vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+* 20 pF: about 60 mV pp on vx at 25 uA before the follower divides it
+
+* follower, vx to vddx
+xfollower vx vg vddx vss sky130_fd_pr__nfet_05v0_nvt w=2000 l=1 nf=20 ad=1000 as=1100 pd=2020 ps=2040
+* 2000/1 in 100 um fingers (the widest bin): 12.5 nA per square keeps it in weak inversion at 25 uA
+xvddx_cap vddx vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+* 4 pF: takes the load edges
+
+* replica stack, vdd + Vgs of the follower + one offset diode
+xmirror_ref pref nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.25 as=0.25 pd=2 ps=2
+* 0.5/2 from the 4/2 bias diode: 1.25 uA
+xmirror_pd pref pref vx vx sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+* 1/4: long so that the copy holds at low Vds
+xmirror_pc shift pref vx vx sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+* 1/4: 1.25 uA into the stack
+xshift shift shift replica vss sky130_fd_pr__nfet_05v0_nvt w=700 l=1 nf=7 ad=350 as=400 pd=714 ps=728
+* 700/1: 1.8 nA per square, 1/70 of the rail follower's density, sets the offset VT of about 0.12 V
+xreplica replica replica vdd vss sky130_fd_pr__nfet_05v0_nvt w=100 l=1 nf=1 ad=50 as=50 pd=201 ps=201
+* 100/1: the follower's 12.5 nA per square, source on vdd
+xreplica_wire replica vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+* 14 fF: wire load estimate
+
+* replica rail, a native follower from vx
+xrail vx shift vr vss sky130_fd_pr__nfet_05v0_nvt w=10 l=1 nf=1 ad=5 as=5 pd=21 ps=21
+* 10/1: 125 nA per square at the 1.25 uA sink, yet hundreds of uA to charge vg at start-up
+xrail_sink vr nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.25 as=0.25 pd=2 ps=2
+* 0.5/2: 1.25 uA sink
+
+* gate doubler, vr to vg
+xgate_n1 gfly_a gfly_b vr vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1 as=1 pd=5 ps=5
+* 2/0.5: carries only leakage after start-up, its source sits 2 V over the substrate
+xgate_n2 gfly_b gfly_a vr vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1 as=1 pd=5 ps=5
+* 2/0.5: mirror of xgate_n1
+xgate_p1 gfly_a gfly_b vg vg sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2 as=2 pd=9 ps=9
+* 4/0.5: carries only leakage after start-up
+xgate_p2 gfly_b gfly_a vg vg sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2 as=2 pd=9 ps=9
+* 4/0.5: mirror of xgate_p1
+xgate_fly_a gfly_a ph2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+* 1 pF flying
+xgate_fly_b gfly_b ph2b sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+* 1 pF: mirror of xgate_fly_a
+xgate_out vg vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
+* 10 pF: keeps the follower's Cgd from coupling vx ripple onto vg
+
+* start-up precharge
+xprecharge_x vdd vdd vx vss sky130_fd_pr__nfet_05v0_nvt w=10 l=1 nf=1 ad=5 as=5 pd=21 ps=21
+* 10/1: brings vx to about vdd - 0.3 V during the supply ramp, reverse biased once pumping
+xprecharge_a vdd vdd fly_a vss sky130_fd_pr__nfet_05v0_nvt w=4 l=1 nf=1 ad=2 as=2 pd=9 ps=9
+* 4/1: holds the flying node near vdd before the first edge, so that it stays above ground
+xprecharge_b vdd vdd fly_b vss sky130_fd_pr__nfet_05v0_nvt w=4 l=1 nf=1 ad=2 as=2 pd=9 ps=9
+* 4/1: as xprecharge_a
+xprecharge_ga vdd vdd gfly_a vss sky130_fd_pr__nfet_05v0_nvt w=1 l=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+* 1/1: as xprecharge_a, off in operation because gfly_a never falls below vr
+xprecharge_gb vdd vdd gfly_b vss sky130_fd_pr__nfet_05v0_nvt w=1 l=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+* 1/1: as xprecharge_ga
+
+* bottom plates and wires
+xplate_a ph1 vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+* 0.12 pF: metal3 plate of a 15 pF capacitor to substrate, area and fringe
+xplate_b ph1b vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+* 0.12 pF: as xplate_a
+xplate_ga ph2 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+* 14 fF: metal3 plate of a 1 pF capacitor
+xplate_gb ph2b vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+* 14 fF: as xplate_ga
+xfly_wire_a fly_a vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+* 27 fF: wire load estimate
+xfly_wire_b fly_b vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+* 27 fF: wire load estimate
+xvg_wire vg vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+* 27 fF: wire load estimate, the follower gate is long
+.ends
