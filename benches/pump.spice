@@ -17,7 +17,7 @@ rbias_source bias_rail nbias 10meg
 cbias_source bias_rail nbias 1p
 xbias nbias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 
-* Vddx load: the input stage's tail and reference. The sink fades out below 0.3 V so
+* Vddx load: the input stage's tail and reference. The sink fades out below about 0.2 V so
 * that it cannot pull vddx under ground before the pump starts.
 bload vddx 0 i=25u*tanh(max(v(vddx), 0) / 0.1)
 
