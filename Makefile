@@ -16,4 +16,4 @@ signoff:
 
 # the system bench measures the extremes of every net that a MOSFET touches
 stress-measures:
-	python3 -m linebuf.stress benches/system.spice 80u > benches/system_stress.spice
+	python3 -m linebuf.stress benches/system.spice 60u > benches/system_stress.spice

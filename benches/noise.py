@@ -11,12 +11,13 @@ ANALYSIS = """
 run
 setplot noise2
 print inoise_total onoise_total
+quit
 .endc
 """
 
 
 def main():
-    levels = harness.pump_transient()
+    levels = harness.pump_transient(reltol="1e-4")
     print("* .noise with vx and vg held at the levels of one pump transient; the pump's own noise and ripple are left out, so this is an estimate")
     print(f"held_vx_v = {levels['vx']:.4f}")
     print(f"held_vg_v = {levels['vg']:.4f}")

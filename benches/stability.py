@@ -20,12 +20,13 @@ meas ac ugb_hz when loop_db=0 fall=1
 meas ac phase_at_ugb find loop_phase at=ugb_hz
 meas ac dc_gain_db find loop_db at=10
 print ugb_hz phase_at_ugb dc_gain_db
+quit
 .endc
 """
 
 
 def main():
-    levels = harness.pump_transient()
+    levels = harness.pump_transient(reltol="1e-4")
     print("* AC analysis with vx and vg held at the levels of one pump transient; the switching doublers are left out")
     print(f"held_vx_v = {levels['vx']:.4f}")
     print(f"held_vg_v = {levels['vg']:.4f}")

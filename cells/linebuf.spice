@@ -1,7 +1,4 @@
 * Line buffer top level
-* The core's own file holds no includes, because signoff copies listed cells into each run folder.
-.include linebuf_clock.spice
-.include linebuf_pump.spice
 .include linebuf_input.spice
 .include linebuf_core.spice
 .include linebuf_output.spice

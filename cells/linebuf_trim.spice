@@ -21,12 +21,11 @@ xpd2 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 
 xpd3 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpd4 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* The width of xpset alone sets the unit current, 68.5 nA at W = 2.76 (tt, 27 C).
-* Iu moves about 15 nA per um near this width, less than in proportion because
-* narrow PMOS bins run stronger. Retune it from the measured gm1 for a trim step
-* 2 Iu / gm1 of 0.567 mV.
+* The width of xpset alone sets the unit current. W = 2.76 gave 69.5 nA in the whole
+* buffer (a 0.608 mV mean step at gm1 = 229 uS), so it is cut by the 15 nA per um
+* slope to aim at 2 Iu / gm1 = 0.567 mV.
 * Its drain area also carries the gate line's wire load, about 40 fF over the array.
-xpset ngate pref vdd vdd sky130_fd_pr__pfet_01v8 w=2.76 l=4 ad=35 as=0.80 pd=40 ps=8.58
+xpset ngate pref vdd vdd sky130_fd_pr__pfet_01v8 w=2.45 l=4 ad=35 as=0.71 pd=40 ps=7.96
 
 * Unit reference diode, eight units
 xref1 ngate ngate vss linebuf_trim_unit

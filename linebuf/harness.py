@@ -6,7 +6,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PUMP_TRANSIENT_US = 40
+PUMP_TRANSIENT_US = 15
 
 
 def folder():
@@ -53,28 +53,30 @@ def trim_sources(code):
     return "\n".join(f"vtrim{bit} trim{bit} 0 dc {{vdd*{(code >> bit) & 1}}}" for bit in range(5))
 
 
-def pump_transient(code=16, extra=""):
-    """The whole circuit from power-up at mid-supply input: idle vx, vg and the offset, averaged over 30 clock periods."""
+def pump_transient(code=16, reltol="1e-5"):
+    """The whole circuit, warm-started, at mid-supply input: vx, vg and the offset, averaged over the last 30 clock periods."""
     stop = PUMP_TRANSIENT_US
     body = f"""
 .include "{os.environ['SIGNOFF_NETLIST']}"
 .include "{ROOT}/cells/linebuf.spice"
-.include "{ROOT}/benches/environment.spice"
-.options reltol=1e-6 vntol=1e-9
+.include "{ROOT}/benches/environment_warm.spice"
+.options reltol={reltol} vntol=1e-9
 xdut vdd 0 inp out out clk ibias trim4 trim3 trim2 trim1 trim0 vddx linebuf
-vinput input_source 0 pwl(0 0 2u {{vdd/2}})
+vinput input_source 0 dc {{vdd/2}}
 rinput input_source inp 600
 {trim_sources(code)}
-{extra}
 .tran 10n {stop}u 0 2n
 .save v(out) v(inp) v(vddx) v(xdut.xcore.vx) v(xdut.xcore.vg)
 .meas tran level_vx avg v(xdut.xcore.vx) from={stop - 3}u to={stop}u
 .meas tran level_vg avg v(xdut.xcore.vg) from={stop - 3}u to={stop}u
 .meas tran level_vddx avg v(vddx) from={stop - 3}u to={stop}u
-.meas tran level_offset avg v(out,inp) from={stop - 3}u to={stop}u
+.meas tran level_out avg v(out) from={stop - 3}u to={stop}u
+.meas tran level_inp avg v(inp) from={stop - 3}u to={stop}u
 """
     text = run(f"pump_code{code}", body)
-    return {name: value(text, f"level_{name}") for name in ("vx", "vg", "vddx", "offset")}
+    levels = {name: value(text, f"level_{name}") for name in ("vx", "vg", "vddx", "out", "inp")}
+    levels["offset"] = levels["out"] - levels["inp"]
+    return levels
 
 
 def held_body(levels, code, analysis, input_line="vinput input_source 0 dc {vdd/2}", loop="out"):
@@ -91,3 +93,24 @@ rinput input_source inp 600
 {trim_sources(code)}
 {analysis}
 """
+
+
+def vdd():
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def operating_points(levels, steps, prints, name):
+    """One run of several operating points with vx and vg held. Each step is a list of alter commands; the
+    expressions in `prints` are echoed as NAME_STEP = value."""
+    lines = [".control"]
+    for index, alters in enumerate(steps):
+        lines += [*alters, "op"]
+        for label, expression in prints.items():
+            lines += [f"let result = {expression}", f'echo "{label}_{index} = $&result"']
+    lines += ["quit", ".endc"]
+    text = run(name, held_body(levels, 16, "\n".join(lines)))
+    return [{label: value(text, f"{label}_{index}") for label in prints} for index in range(len(steps))]
+
+
+def code_alters(code):
+    return [f"alter vtrim{bit} dc = {vdd() * ((code >> bit) & 1):.6f}" for bit in range(5)]

@@ -13,7 +13,7 @@ def label(node):
 def measures(devices, stop):
     """.meas lines for the highest and lowest voltage of every net that a MOSFET touches."""
     nets = sorted({net for device in devices for net in device.nets} - {"0"})
-    lines = []
+    lines = [".save " + " ".join(f"v({net})" for net in nets[start:start + 8]) for start in range(0, len(nets), 8)]
     for net in nets:
         lines.append(f".meas tran hi_{label(net)} max v({net}) from=0 to={stop}")
         lines.append(f".meas tran lo_{label(net)} min v({net}) from=0 to={stop}")

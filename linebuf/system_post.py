@@ -9,7 +9,7 @@ import numpy as np
 from linebuf import netlist, spectrum, stress
 
 TONE_HZ = 100e3
-IDLE = (40e-6, 50e-6)
+IDLE = (20e-6, 30e-6)
 
 
 def measure(log_text, name):

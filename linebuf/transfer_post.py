@@ -11,11 +11,12 @@ from linebuf import linearity
 
 def levels(log_text):
     inputs = {int(k): float(v) for k, v in re.findall(r"(?m)^in_(\d+)\s*=\s*(\S+)", log_text)}
-    errors = {int(k): float(v) for k, v in re.findall(r"(?m)^error_(\d+)\s*=\s*(\S+)", log_text)}
-    if not inputs or sorted(inputs) != sorted(errors) or sorted(inputs) != list(range(len(inputs))):
+    outputs = {int(k): float(v) for k, v in re.findall(r"(?m)^out_(\d+)\s*=\s*(\S+)", log_text)}
+    if not inputs or sorted(inputs) != sorted(outputs) or sorted(inputs) != list(range(len(inputs))):
         raise ValueError("the transfer log lacks some levels of the staircase")
     order = sorted(inputs)
-    return np.array([inputs[k] for k in order]), np.array([errors[k] for k in order])
+    inputs, outputs = np.array([inputs[k] for k in order]), np.array([outputs[k] for k in order])
+    return inputs, outputs - inputs
 
 
 def main():

@@ -1,0 +1,14 @@
+* Line buffer bench environment, supply up and pump nodes preset, for runs that do not measure start-up
+
+vsupply vdd 0 dc {vdd}
+vmid mid 0 dc {vdd/2}
+vclock clock_source 0 pulse(0 {vdd} 0.5u 1n 1n 49n 100n)
+rclock clock_source clk 500
+ibias_source vdd ibias dc 10u
+rbias_source vdd ibias 10meg
+cbias_source vdd ibias 1p
+rload out mid 10k
+cload out 0 20p
+
+* Starting near the pump's idle levels saves about 10 us of simulated start-up.
+.ic v(xdut.xcore.vx)={2*vdd-0.11} v(xdut.xcore.vr)={vdd+0.2} v(xdut.xcore.vg)={2*vdd+0.18} v(vddx)={2*vdd-0.35}
