@@ -14,6 +14,6 @@ sim:
 signoff:
 	signoff run $(CONFIG)
 
-# the system bench measures the extremes of every net that a MOSFET touches
+# the system bench's device stress block, generated from the netlist
 stress-measures:
-	python3 -m linebuf.stress benches/system.spice 60u > benches/system_stress.spice
+	python3 -m linebuf.stress benches/system.spice > benches/system_stress.spice

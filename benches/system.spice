@@ -2,7 +2,6 @@ Line buffer system bench: power-up, pump start, idle, 100 kHz tone
 
 .include environment.spice
 .include ../cells/linebuf.spice
-.include system_stress.spice
 
 * A -60 dB distortion figure needs no more than the default Newton tolerance.
 .options reltol=1e-4
@@ -29,6 +28,8 @@ rinput input_source inp 600
 run
 linearize v(out) v(inp) v(vddx) v(vdd)
 wrdata system.dat v(out) v(inp) v(vddx) v(vdd)
-quit
 .endc
+
+* device stress, run after the transient
+.include system_stress.spice
 .end

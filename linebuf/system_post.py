@@ -63,13 +63,13 @@ def main():
     # device stress
     nets, top = netlist.deck_instance("benches/system.spice")
     devices = netlist.flatten(netlist.read([f"cells/{top}.spice"]), top, "xdut", nets)
-    extremes = stress.read_extremes(log_text)
+    values = stress.read_values(log_text)
     high = [device for device in devices if netlist.HIGH_VOLTAGE.match(device.model)]
     low = [device for device in devices if netlist.LOW_VOLTAGE.match(device.model)]
-    bound, path = stress.worst(high, extremes)
+    bound, path = stress.worst(high, values)
     print(f"stress_v = {bound:.4f}")
     print(f"* largest 5 V device bound at {path}")
-    bound, path = stress.worst(low, extremes)
+    bound, path = stress.worst(low, values)
     print(f"stress_1v8_v = {bound:.4f}")
     print(f"* largest 1.8 V device bound at {path}")
 

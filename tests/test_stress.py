@@ -10,12 +10,8 @@ def devices():
     return netlist.flatten(cells, "stress_top", "xdut", ["vdd", "0", "a", "y", "h"])
 
 
-def extremes(values):
-    lines = []
-    for net, (high, low) in values.items():
-        lines.append(f"hi_{stress.label(net)} = {high}")
-        lines.append(f"lo_{stress.label(net)} = {low}")
-    return stress.read_extremes("\n".join(lines))
+def log(values):
+    return "\n".join(f"dev_{stress.label(path)} = {value}" for path, value in values.items())
 
 
 def test_hierarchy_names_inner_nets():
@@ -25,27 +21,31 @@ def test_hierarchy_names_inner_nets():
     assert found["xdut.xswitch"] == ["h", "xdut.mid", "y", "0"]
 
 
-def test_bound_is_highest_minus_lowest():
-    values = {"vdd": (1.98, 0.0), "a": (1.5, -0.2), "xdut.mid": (2.1, 0.0), "y": (1.9, 0.1), "h": (4.0, 3.0)}
-    low = [device for device in devices() if netlist.LOW_VOLTAGE.match(device.model)]
-    bound, path = stress.worst(low, extremes(values))
-    assert bound == pytest.approx(2.3)
-    assert path == "xdut.x1.xp"
+def test_block_takes_every_terminal_pair():
+    lines = stress.control_block(devices())
+    switch = next(line for line in lines if line.startswith("let") and "v(h)" in line)
+    for pair in ("abs(0 - v(h))", "abs(0 - v(xdut.mid))", "abs(0 - v(y))", "abs(v(h) - v(xdut.mid))", "abs(v(h) - v(y))", "abs(v(xdut.mid) - v(y))"):
+        assert pair in switch
+    assert lines[-2:] == ["quit", ".endc"]
 
 
 @pytest.mark.parametrize("first, second", [(2.5, 1.0), (1.0, 2.5)])
 def test_worst_device_in_both_orders(first, second):
-    values = {"vdd": (1.8, 0.0), "a": (first, 0.0), "xdut.mid": (1.8, 0.0), "y": (second, 0.0), "h": (0.0, 0.0)}
+    values = {"xdut.x1.xp": first, "xdut.x1.xn": 1.8, "xdut.x2.xp": second, "xdut.x2.xn": 1.8, "xdut.xswitch": 4.0}
     low = [device for device in devices() if netlist.LOW_VOLTAGE.match(device.model)]
-    bound, path = stress.worst(low, extremes(values))
+    bound, path = stress.worst(low, stress.read_values(log(values)))
     assert bound == pytest.approx(2.5)
-    assert path.startswith("xdut.x1" if first > second else "xdut.x2")
+    assert path == ("xdut.x1.xp" if first > second else "xdut.x2.xp")
 
 
-def test_unmeasured_net_fails():
-    values = {"vdd": (1.8, 0.0), "a": (1.8, 0.0)}
+def test_unprinted_device_fails():
     with pytest.raises(KeyError):
-        stress.worst(devices(), extremes(values))
+        stress.worst(devices(), stress.read_values(log({"xdut.x1.xp": 1.8})))
+
+
+def test_empty_log_fails():
+    with pytest.raises(ValueError):
+        stress.read_values("no figures here")
 
 
 def test_no_devices_fails():
