@@ -1,0 +1,65 @@
+"""Deviation of a trimmed part with a 4-sigma pair offset, on operating points with the doubler outputs held.
+
+The trim current is fixed while gm1 follows the tail current across the input range, so a large trimmed
+offset can bow the transfer even where the nominal part is straight.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from linebuf import harness, linearity, spectrum, trim  # noqa: E402
+
+PAIR_OFFSET_V = 8e-3  # four times the planned 2 mV sigma of the pair
+SWEEP_POINTS = 31
+
+
+def with_pair_offset(netlist_text, offset):
+    """Shift the gates of the inp-side pair fingers by `offset`, which stands for a threshold offset of that side."""
+
+    def shift(match):
+        body = match[2]
+        fingers = re.subn(r"(?im)^(x\S+\s+\S+\s+)inp(\s+\S+\s+\S+\s+sky130_fd_pr__pfet_g5v0d10v5\b)", r"\1inp_shifted\2", body)
+        if fingers[1] == 0:
+            raise ValueError("no pair finger has its gate on inp")
+        return match[1] + fingers[0] + f"voffset inp_shifted inp dc {offset}\n"
+
+    text, count = re.subn(r"(?ims)^(\.subckt\s+linebuf_input\b[^\n]*\n)(.*?)(?=^\.ends)", shift, netlist_text)
+    if count == 0:
+        raise ValueError("the netlist has no linebuf_input")
+    return text
+
+
+def deviation(levels, code, name):
+    step = (harness.vdd() - 0.3) / (SWEEP_POINTS - 1)
+    analysis = f"""
+.options reltol=1e-6 vntol=1e-9 abstol=1e-14
+.control
+dc vinput 0.15 {harness.vdd() - 0.15 + step / 2:.6f} {step:.6f}
+wrdata {name}.dat v(out) v(inp)
+quit
+.endc
+"""
+    harness.run(name, harness.held_body(levels, code, analysis))
+    inputs, waves = spectrum.read_wrdata(harness.folder() / f"{name}.dat", ["out", "inp"])
+    return linearity.deviation_uv(waves["inp"], waves["out"])
+
+
+def main():
+    levels = harness.pump_transient(reltol="1e-4")
+    print("* operating points with vx and vg held at the levels of one pump transient")
+    print(f"deviation_nominal_uv = {deviation(levels, 16, 'nominal'):.3f}")
+
+    original = harness.cells
+    shifted = with_pair_offset(original(), PAIR_OFFSET_V)
+    harness.cells = lambda path=None: shifted
+    result = trim.search(lambda code: harness.operating_points(levels, [harness.code_alters(code)], {"offset": "v(out) - v(inp)"}, f"search{code}")[0]["offset"])
+    print(f"pair_offset_mv = {PAIR_OFFSET_V * 1e3:.1f}")
+    print(f"trim_code = {result.code}")
+    print(f"trimmed_offset_mv = {result.offset * 1e3:.4f}")
+    print(f"deviation_uv = {deviation(levels, result.code, 'trimmed'):.3f}")
+
+
+if __name__ == "__main__":
+    main()

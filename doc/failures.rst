@@ -1,0 +1,85 @@
+Design failures
+===============
+
+Each entry gives the failing case, its cause and the fix. Figures are from schematic runs with
+``signoff sim`` unless an entry says otherwise.
+
+Output PMOS lost its class-AB minimum at fast
+---------------------------------------------
+Case: in the first output stage the idle output PMOS carried 144 uA at ff, 1.98 V, 85 C with the output
+at 0.15 V, so the class-AB loop had no control left there.
+
+Cause: the low-threshold output PMOS at L = 0.5 um has strong drain-induced barrier lowering, which cancels
+the floating pair's gate-voltage control at the fast corner.
+
+Fix: the output PMOS is eight fingers of W = 40, L = 1 um, its replica matches it, and the floating pair
+and its replicas are L = 2 um. The idle device now keeps 53 to 82 uA at fast (scratch run with a DC Vddx).
+
+Folding-node level undefined
+----------------------------
+Case: the folding nodes' level came from a sink replica whose own drain voltage was left undefined, so
+``fold_a`` and ``fold_b`` moved across corners and left the trim DAC's unit sinks short of compliance.
+
+Cause: no element in the replica branch set the drain voltage that the folding sinks copy.
+
+Fix: the level is the drop of a ``res_high_po`` resistor under a cascode replica at the cascodes' current
+density. The folding nodes now sit at 0.39 to 0.44 V (system bench, tt, slow and fast).
+
+Trim step above its window
+--------------------------
+Case: the first whole-buffer ``trimdac`` run at tt gave a mean step of 0.608 mV and a largest step of
+0.612 mV, over the 0.600 mV limit.
+
+Cause: the unit current was set to 68 nA from the planned gm1 of 240 uS, while the input-stage bench
+measured 229 uS.
+
+Fix: the reference PMOS that sets the unit current was narrowed from 2.76 to 2.45 um. The largest step is
+now 0.564 to 0.566 mV and the range 8.40 to 8.44 mV at tt, slow and fast (27 C).
+
+Trim unit sinks: internal nodes far above every supply
+-------------------------------------------------------
+Case: in the ``system`` transient the internal nodes of the stacked unit sinks climbed to 5.0 to 5.7 V
+between 7 and 12 us and came back, so the 5 V rating row read 5.68 V at tt, 6.14 V at slow and 5.02 V at
+fast. The same happened at reltol 1e-4 and 1e-5.
+
+Cause: under investigation. Each unit is four 5 V NMOS of L = 20 um in series with a common gate, because
+the model bins end at L = 20 um, and the nodes between them hold only tiny junction capacitance.
+
+Fix: open, see the pending list.
+
+Phase edge lifting ph1 above the supply
+---------------------------------------
+Case: with ph1b leading ph1 by 100 ps, the drain doubler's coupling lifted ph1 about 0.1 V above Vdd.
+
+Cause: both flying capacitors of a cross-coupled doubler must move together in opposite directions;
+a skew lets one plate's edge couple into the other through the switches.
+
+Fix: pass gates equalise the two paths, leaving about 30 ps between ph1 and ph1b.
+
+1.8 V devices over 1.98 V at fast
+---------------------------------
+Case: the project's own row for 1.8 V devices reads 2.042 V at fast (ff, 1.98 V, 85 C) in the clock
+driver (``xp2_pre_n``), against 1.911 V at tt and 1.795 V at slow.
+
+Cause: at 1.98 V the supply alone reaches the limit, so any overshoot beyond a rail fails. Internal logic
+nodes and the phase outputs overshoot by 20 to 60 mV.
+
+Fix: open, see the pending list.
+
+Loop gain short of the budget at fast
+-------------------------------------
+Case: the DC loop gain at mid-range is 84 dB at fast against the plan's 90 dB (``stability`` bench), and
+79 and 70 dB at the two ends of the range in a scratch run.
+
+Cause: the low-threshold output PMOS has only about 0.3 V of source-gate voltage at fast, which squeezes
+the cascoded PMOS mirror above it.
+
+Fix: none yet. The specification's own row, the deviation, holds with room at fast (10 uV against 80), so
+this is a budget miss that the model will have to carry for THD.
+
+Slow corner headroom
+--------------------
+At slow (ss, 1.62 V, -40 C) the system bench gives Vddx - Vdd = 1.320 V and a follower Vds of 0.202 V.
+The headroom meets both the design target of 1.25 V and the stated 1.3 V with only 20 mV to spare, and
+the follower's Vds sits just under the 0.21 to 0.26 V aim, inside the 0.15 to 0.35 V window. The tail
+current still changes by only 2.2 % between mid-supply and 1.47 V input there.
