@@ -1,6 +1,7 @@
 * Line buffer offset trim DAC
 
-* One unit sink, four long 5 V devices in series (W = 1.25, total L = 80, 100 um2)
+* One unit sink, four long 5 V devices in series (W = 1.25, total L = 80, 100 um2) with a
+* capacitor on each inner node
 .subckt linebuf_trim_unit drain gate source
 * area for 0.82 mV sigma Vth, W/L 1/64 for gm/Id near 5.8 at 68 nA, which gave
 * 0.54 % sigma of unit current in a 60-unit tt_mm run (seed 7). The knee is near 0.3 V.
@@ -8,6 +9,17 @@ xs1 drain gate mid1 source sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=20 ad=0.63 as=0
 xs2 mid1 gate mid2 source sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=20 ad=0.38 as=0.38 pd=0.6 ps=0.6
 xs3 mid2 gate mid3 source sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=20 ad=0.38 as=0.38 pd=0.6 ps=0.6
 xs4 mid3 gate source source sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=20 ad=0.38 as=0.63 pd=0.6 ps=3.5
+
+* Inner node reservoirs
+* The kit's charge model inverts the channel about 0.4 V below the current threshold
+* (voffcv, noff), so while ngate ramps up at power-up the inner nodes must supply that
+* charge with no conduction to bring it back. On bare shared diffusion they were pumped
+* to 5.6 V in the tt power-up transient of the whole buffer. With 34 fF each (4 x 4, fits
+* over the unit's own gate area) that run kept every inner node below 0.30 V. The caps
+* carry no DC current, so Iu is unchanged.
+xc1 mid1 source sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xc2 mid2 source sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xc3 mid3 source sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 .ends
 
 .subckt linebuf_trim vdd vss nbias trim4 trim3 trim2 trim1 trim0 fold_a fold_b
