@@ -42,10 +42,17 @@ Case: in the ``system`` transient the internal nodes of the stacked unit sinks c
 between 7 and 12 us and came back, so the 5 V rating row read 5.68 V at tt, 6.14 V at slow and 5.02 V at
 fast. The same happened at reltol 1e-4 and 1e-5.
 
-Cause: under investigation. Each unit is four 5 V NMOS of L = 20 um in series with a common gate, because
-the model bins end at L = 20 um, and the nodes between them hold only tiny junction capacitance.
+Cause: each unit is four 5 V NMOS of L = 20 um in series with a common gate, because the model bins end
+at L = 20 um. The kit's charge model for this device puts channel charge under the gate about 0.4 V
+before it conducts, and its 40/60 split draws part of that charge from the inner nodes while the gate
+line rises slowly at power-up. Nothing can flow back to them through devices that are still off, and each
+inner node holds only about 1 fF, so they are pumped to volts. A single unit with a ramped gate showed
+the same peak (5.65 V), and a copy of the model without that charge offset stayed under 0.5 V.
 
-Fix: open, see the pending list.
+Fix: a 34 fF MIM capacitor from each inner node to the unit's source, 117 in all, drawn over the unit's
+gate area. The inner nodes now stay under 0.30 V, the unit current is unchanged, and the rating row reads
+3.56 to 3.81 V (system bench, tt and slow). Contacted diffusion between the devices alone, or shorter
+devices in longer stacks, left peaks of 0.9 to 2.0 V.
 
 Phase edge lifting ph1 above the supply
 ---------------------------------------
@@ -65,6 +72,20 @@ Cause: at 1.98 V the supply alone reaches the limit, so any overshoot beyond a r
 nodes and the phase outputs overshoot by 20 to 60 mV.
 
 Fix: open, see the pending list.
+
+Trimmed large offset bows the transfer
+--------------------------------------
+Case: a part with an 8 mV pair offset (four times the planned 2 mV sigma), trimmed at mid-supply, bowed
+by 117 uV at slow against the 80 uV limit, with the trim code at its end (0) and 0.47 mV left over.
+At tt and fast it bowed by 72 and 70 uV (``transfer_offset`` bench, held doubler outputs).
+
+Cause: the trim current is fixed while gm1 follows the tail current, which falls 2.2 % near the top of
+the input range at slow, so the input-referred correction grows there. The nominal part bows by only
+3 to 11 uV because its correction is small.
+
+Fix: the untrimmed offset is held to a 1 mV sigma, and the project's own row ``deviation_trimmed`` runs
+the transfer with a 4 mV pair offset of either sign and the code that cancels it. At 5 mV the slow corner
+read 79.7 uV, too close to the limit to keep as the target.
 
 Loop gain short of the budget at fast
 -------------------------------------
