@@ -2,102 +2,106 @@
 
 .subckt linebuf_clock clk ph1 ph1b ph2 ph2b vdd vss
 
+* Every device here is a 5 V part. At ff and 1.98 V a 1.8 V part in a rail-to-rail stage
+* already sits at its 1.98 V limit, and the Miller kick of a 30 ps input edge takes its
+* output 20 to 60 mV past the rail. The thick oxide is rated for that kick.
+
 * input buffer
-xin_p clk_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1/0.15: light load on the clock tree
-xin_n clk_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* 0.5/0.15: light load on the clock tree
-xbuf_p clk_p clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1/0.15: drives one NOR input
-xbuf_n clk_p clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* 0.5/0.15: drives one NOR input
+xin_p clk_n clk vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4
+* 1.5/0.5: light load on the clock pin
+xin_n clk_n clk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.375 as=0.375 pd=2.5 ps=2.5
+* 0.75/0.5: light load on the clock pin
+xbuf_p clk_p clk_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4
+* 1.5/0.5: drives one NOR input
+xbuf_n clk_p clk_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.375 as=0.375 pd=2.5 ps=2.5
+* 0.75/0.5: drives one NOR input
 
 * phase 1 gate, high while clk is low
-xnor1_pa nor1_mid clk_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2/0.15: series pair, twice the inverter width
-xnor1_pb phase1 back2 nor1_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2/0.15: series pair
-xnor1_na phase1 clk_p vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* 0.5/0.15: parallel pull-down
-xnor1_nb phase1 back2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* 0.5/0.15: parallel pull-down
+xnor1_pa nor1_mid clk_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.5 as=1.5 pd=7 ps=7
+* 3/0.5: series pair, twice the inverter width
+xnor1_pb phase1 back2 nor1_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.5 as=1.5 pd=7 ps=7
+* 3/0.5: series pair
+xnor1_na phase1 clk_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.375 as=0.375 pd=2.5 ps=2.5
+* 0.75/0.5: parallel pull-down
+xnor1_nb phase1 back2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.375 as=0.375 pd=2.5 ps=2.5
+* 0.75/0.5: parallel pull-down
 
 * phase 2 gate, high while clk is high
-xnor2_pa nor2_mid clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2/0.15: series pair
-xnor2_pb phase2 back1 nor2_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2/0.15: series pair
-xnor2_na phase2 clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* 0.5/0.15: parallel pull-down
-xnor2_nb phase2 back1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* 0.5/0.15: parallel pull-down
+xnor2_pa nor2_mid clk_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.5 as=1.5 pd=7 ps=7
+* 3/0.5: series pair
+xnor2_pb phase2 back1 nor2_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.5 as=1.5 pd=7 ps=7
+* 3/0.5: series pair
+xnor2_na phase2 clk_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.375 as=0.375 pd=2.5 ps=2.5
+* 0.75/0.5: parallel pull-down
+xnor2_nb phase2 back1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.375 as=0.375 pd=2.5 ps=2.5
+* 0.75/0.5: parallel pull-down
 
 * phase 1 delay, its second stage closes the loop
-xd1a_p p1_d1 phase1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1/0.15: delay stage
-xd1a_n p1_d1 phase1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* 0.5/0.15: delay stage
-xd1b_p back1 p1_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2/0.15: twice the first stage, because a weak stage behind a fast edge bounces past the rails
-xd1b_n back1 p1_d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1/0.15: as xd1b_p
+xd1a_p p1_d1 phase1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4
+* 1.5/0.5: delay stage
+xd1a_n p1_d1 phase1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.375 as=0.375 pd=2.5 ps=2.5
+* 0.75/0.5: delay stage
+xd1b_p back1 p1_d1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.5 as=1.5 pd=7 ps=7
+* 3/0.5: twice the first stage, it also drives the NOR and the predriver
+xd1b_n back1 p1_d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4
+* 1.5/0.5: as xd1b_p
 
 * phase 1 drivers, 15 pF plates
-xp1_pre_p p1_pre back1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
-* 6/0.15: taper of five into the plate driver
-xp1_pre_n p1_pre back1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
-* 3/0.15: taper of five
-xp1_out_p ph1 p1_pre vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=5.2 as=6.1 pd=36 ps=42
-* 30/0.15: about 100 Ohm, edges of 2 to 3 ns into 15 pF in series with vx
-xp1_out_n ph1 p1_pre vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.6 as=3.5 pd=18 ps=24
-* 15/0.15: matches the pull-up
+xp1_pre_p p1_pre back1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
+* 5/0.5: taper of six into the plate driver
+xp1_pre_n p1_pre back1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=1.25 as=1.25 pd=6 ps=6
+* 2.5/0.5: taper of six
+xp1_out_p ph1 p1_pre vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 nf=6 ad=7.5 as=10 pd=33 ps=44
+* 30/0.5: edges near 0.5 ns at fast and 1 ns at slow, wider costs more gate charge than it saves
+xp1_out_n ph1 p1_pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=3 ad=5 as=5 pd=22 ps=22
+* 15/0.5: matches the pull-up
 * The pass gate stands in for the second delay inverter of the ph1 path, so that ph1b
 * rises as ph1 falls. A lead of ph1b couples through the switch gates onto the ph1 plate
 * and lifts it over vdd.
-xp1_pass_n p1_d1 vdd p1_match vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 0.42/0.15: about one inverter delay into the 6 um predriver
-xp1_pass_p p1_d1 vss p1_match vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
-* 0.55/0.15: pairs with xp1_pass_n
-xp1b_pre_p p1b_pre p1_match vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
-* 6/0.15: as xp1_pre_p
-xp1b_pre_n p1b_pre p1_match vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6
-* 3/0.15: as xp1_pre_n
-xp1b_out_p ph1b p1b_pre vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=5.2 as=6.1 pd=36 ps=42
-* 30/0.15: as xp1_out_p
-xp1b_out_n ph1b p1b_pre vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.6 as=3.5 pd=18 ps=24
-* 15/0.15: as xp1_out_n
+xp1_pass_n p1_d1 vdd p1_match vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* 1/0.5: about one inverter delay into the 5 um predriver
+xp1_pass_p p1_d1 vss p1_match vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* 1/0.5: pairs with xp1_pass_n
+xp1b_pre_p p1b_pre p1_match vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
+* 5/0.5: as xp1_pre_p
+xp1b_pre_n p1b_pre p1_match vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=1.25 as=1.25 pd=6 ps=6
+* 2.5/0.5: as xp1_pre_n
+xp1b_out_p ph1b p1b_pre vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 nf=6 ad=7.5 as=10 pd=33 ps=44
+* 30/0.5: as xp1_out_p
+xp1b_out_n ph1b p1b_pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=3 ad=5 as=5 pd=22 ps=22
+* 15/0.5: as xp1_out_n
 
 * phase 2 delay
-xd2a_p p2_d1 phase2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1/0.15: delay stage
-xd2a_n p2_d1 phase2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* 0.5/0.15: delay stage
-xd2b_p back2 p2_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2/0.15: as xd1b_p
-xd2b_n back2 p2_d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1/0.15: as xd1b_p
+xd2a_p p2_d1 phase2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4
+* 1.5/0.5: delay stage
+xd2a_n p2_d1 phase2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.375 as=0.375 pd=2.5 ps=2.5
+* 0.75/0.5: delay stage
+xd2b_p back2 p2_d1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.5 as=1.5 pd=7 ps=7
+* 3/0.5: as xd1b_p
+xd2b_n back2 p2_d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4
+* 1.5/0.5: as xd1b_p
 
 * phase 2 drivers, 1 pF plates
-xp2_pre_p p2_pre back2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2/0.15: taper into the plate driver
-xp2_pre_n p2_pre back2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1/0.15: taper into the plate driver
-xp2_out_p ph2 p2_pre vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 4/0.15: edges under 1 ns into 1 pF
-xp2_out_n ph2 p2_pre vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2/0.15: matches the pull-up
-xp2_pass_n p2_d1 vdd p2_match vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1/0.15: as xp1_pass_n
-xp2_pass_p p2_d1 vss p2_match vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2/0.15: pairs with xp2_pass_n
-xp2b_pre_p p2b_pre p2_match vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1/0.15: as xp2_pre_p
-xp2b_pre_n p2b_pre p2_match vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.5/0.15: as xp2_pre_n
-xp2b_out_p ph2b p2b_pre vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 4/0.15: as xp2_out_p
-xp2b_out_n ph2b p2b_pre vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2/0.15: as xp2_out_n
+xp2_pre_p p2_pre back2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+* 4/0.5: taper of three into the plate driver
+xp2_pre_n p2_pre back2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+* 2/0.5: taper of three
+xp2_out_p ph2 p2_pre vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
+* 12/0.5: a quick ph2 edge keeps the vg dip after each clock edge, and so the vddx ripple, small
+xp2_out_n ph2 p2_pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
+* 6/0.5: matches the pull-up
+xp2_pass_n p2_d1 vdd p2_match vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* 1/0.5: as xp1_pass_n
+xp2_pass_p p2_d1 vss p2_match vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+* 2/0.5: pairs with xp2_pass_n
+xp2b_pre_p p2b_pre p2_match vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+* 4/0.5: as xp2_pre_p
+xp2b_pre_n p2b_pre p2_match vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+* 2/0.5: as xp2_pre_n
+xp2b_out_p ph2b p2b_pre vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
+* 12/0.5: as xp2_out_p
+xp2b_out_n ph2b p2b_pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
+* 6/0.5: as xp2_out_n
 
 * wires to the pump plates
 xph1_wire ph1 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
