@@ -68,10 +68,17 @@ Fix: pass gates equalise the two paths, leaving about 30 ps between ph1 and ph1b
 Case: the project's own row for 1.8 V devices reads 2.042 V at fast (ff, 1.98 V, 85 C) in the clock
 driver (``xp2_pre_n``), against 1.911 V at tt and 1.795 V at slow.
 
-Cause: at 1.98 V the supply alone reaches the limit, so any overshoot beyond a rail fails. Internal logic
-nodes and the phase outputs overshoot by 20 to 60 mV.
+Cause: at 1.98 V the supply alone reaches the limit, so any overshoot beyond a rail fails. At fast every
+internal edge of the clock driver takes about 30 ps, and each input edge kicks the next stage's output
+20 to 70 mV past the rail through Cgd before that stage switches. Once the clock driver was mended, the
+trim DAC's static bit drivers came next at 1.9812 V: the 5 V switch gates couple the folding nodes'
+ripple back into their outputs.
 
-Fix: open, see the pending list.
+Fix: the clock driver keeps its topology but is built from 5 V devices, and so are the trim bit drivers,
+so the overshoot lands on thick oxide. This departs from the plan's rule that the rest of the Vdd domain
+is 1.8 V. It costs about 6 % more pump supply current and more Vddx ripple (1.48 to 1.64 mV pp at slow
+and fast, against 0.80 to 1.45 before). The worst 1.8 V device is now the trim DAC's reference PMOS at
+1.887 V at fast, and the worst 5 V device 4.08 V (system bench, slow and fast).
 
 Trimmed large offset bows the transfer
 --------------------------------------
