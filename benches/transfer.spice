@@ -9,36 +9,28 @@ Line buffer transfer bench: input staircase from 0.15 V to vdd - 0.15 V
 xdut vdd 0 inp out out clk ibias vdd 0 0 0 0 vddx linebuf
 
 * each level holds 20 whole clock periods; the last 9 are averaged after 1 us of settling
-vinput input_source 0 pwl(0 {vdd/2} 9.9u {vdd/2} 10u {0.15+0*(vdd-0.3)/12} 11.9u {0.15+0*(vdd-0.3)/12} 12u {0.15+1*(vdd-0.3)/12} 13.9u {0.15+1*(vdd-0.3)/12} 14u {0.15+2*(vdd-0.3)/12} 15.9u {0.15+2*(vdd-0.3)/12} 16u {0.15+3*(vdd-0.3)/12} 17.9u {0.15+3*(vdd-0.3)/12} 18u {0.15+4*(vdd-0.3)/12} 19.9u {0.15+4*(vdd-0.3)/12} 20u {0.15+5*(vdd-0.3)/12} 21.9u {0.15+5*(vdd-0.3)/12} 22u {0.15+6*(vdd-0.3)/12} 23.9u {0.15+6*(vdd-0.3)/12} 24u {0.15+7*(vdd-0.3)/12} 25.9u {0.15+7*(vdd-0.3)/12} 26u {0.15+8*(vdd-0.3)/12} 27.9u {0.15+8*(vdd-0.3)/12} 28u {0.15+9*(vdd-0.3)/12} 29.9u {0.15+9*(vdd-0.3)/12} 30u {0.15+10*(vdd-0.3)/12} 31.9u {0.15+10*(vdd-0.3)/12} 32u {0.15+11*(vdd-0.3)/12} 33.9u {0.15+11*(vdd-0.3)/12} 34u {0.15+12*(vdd-0.3)/12} 35.9u {0.15+12*(vdd-0.3)/12})
+vinput input_source 0 pwl(0 {vdd/2} 5.9u {vdd/2} 6u {0.15+0*(vdd-0.3)/8} 7.9u {0.15+0*(vdd-0.3)/8} 8u {0.15+1*(vdd-0.3)/8} 9.9u {0.15+1*(vdd-0.3)/8} 10u {0.15+2*(vdd-0.3)/8} 11.9u {0.15+2*(vdd-0.3)/8} 12u {0.15+3*(vdd-0.3)/8} 13.9u {0.15+3*(vdd-0.3)/8} 14u {0.15+4*(vdd-0.3)/8} 15.9u {0.15+4*(vdd-0.3)/8} 16u {0.15+5*(vdd-0.3)/8} 17.9u {0.15+5*(vdd-0.3)/8} 18u {0.15+6*(vdd-0.3)/8} 19.9u {0.15+6*(vdd-0.3)/8} 20u {0.15+7*(vdd-0.3)/8} 21.9u {0.15+7*(vdd-0.3)/8} 22u {0.15+8*(vdd-0.3)/8} 23.9u {0.15+8*(vdd-0.3)/8})
 rinput input_source inp 600
 
-.tran 10n 35.9u 0 2n
+.tran 10n 23.9u 0 2n
 .save v(out) v(inp) v(vddx)
 
-.meas tran in_0 avg v(inp) from=11u to=11.9u
-.meas tran out_0 avg v(out) from=11u to=11.9u
-.meas tran in_1 avg v(inp) from=13u to=13.9u
-.meas tran out_1 avg v(out) from=13u to=13.9u
-.meas tran in_2 avg v(inp) from=15u to=15.9u
-.meas tran out_2 avg v(out) from=15u to=15.9u
-.meas tran in_3 avg v(inp) from=17u to=17.9u
-.meas tran out_3 avg v(out) from=17u to=17.9u
-.meas tran in_4 avg v(inp) from=19u to=19.9u
-.meas tran out_4 avg v(out) from=19u to=19.9u
-.meas tran in_5 avg v(inp) from=21u to=21.9u
-.meas tran out_5 avg v(out) from=21u to=21.9u
-.meas tran in_6 avg v(inp) from=23u to=23.9u
-.meas tran out_6 avg v(out) from=23u to=23.9u
-.meas tran in_7 avg v(inp) from=25u to=25.9u
-.meas tran out_7 avg v(out) from=25u to=25.9u
-.meas tran in_8 avg v(inp) from=27u to=27.9u
-.meas tran out_8 avg v(out) from=27u to=27.9u
-.meas tran in_9 avg v(inp) from=29u to=29.9u
-.meas tran out_9 avg v(out) from=29u to=29.9u
-.meas tran in_10 avg v(inp) from=31u to=31.9u
-.meas tran out_10 avg v(out) from=31u to=31.9u
-.meas tran in_11 avg v(inp) from=33u to=33.9u
-.meas tran out_11 avg v(out) from=33u to=33.9u
-.meas tran in_12 avg v(inp) from=35u to=35.9u
-.meas tran out_12 avg v(out) from=35u to=35.9u
+.meas tran in_0 avg v(inp) from=7u to=7.9u
+.meas tran out_0 avg v(out) from=7u to=7.9u
+.meas tran in_1 avg v(inp) from=9u to=9.9u
+.meas tran out_1 avg v(out) from=9u to=9.9u
+.meas tran in_2 avg v(inp) from=11u to=11.9u
+.meas tran out_2 avg v(out) from=11u to=11.9u
+.meas tran in_3 avg v(inp) from=13u to=13.9u
+.meas tran out_3 avg v(out) from=13u to=13.9u
+.meas tran in_4 avg v(inp) from=15u to=15.9u
+.meas tran out_4 avg v(out) from=15u to=15.9u
+.meas tran in_5 avg v(inp) from=17u to=17.9u
+.meas tran out_5 avg v(out) from=17u to=17.9u
+.meas tran in_6 avg v(inp) from=19u to=19.9u
+.meas tran out_6 avg v(out) from=19u to=19.9u
+.meas tran in_7 avg v(inp) from=21u to=21.9u
+.meas tran out_7 avg v(out) from=21u to=21.9u
+.meas tran in_8 avg v(inp) from=23u to=23.9u
+.meas tran out_8 avg v(out) from=23u to=23.9u
 .end

@@ -9,7 +9,7 @@ import numpy as np
 from linebuf import netlist, spectrum, stress
 
 TONE_HZ = 100e3
-IDLE = (20e-6, 30e-6)
+IDLE = (12e-6, 17e-6)
 
 
 def measure(log_text, name):
@@ -25,7 +25,10 @@ def settle_time(times, values, final, band, start, end):
     outside = np.abs(values[inside] - final) > band
     if not outside.any():
         return 0.0
-    return times[inside][outside][-1] - start
+    last = times[inside][outside][-1]
+    if last >= IDLE[0]:
+        raise ValueError(f"still outside the {band * 1e3:g} mV band at {last * 1e6:.2f} us, inside the idle window")
+    return last - start
 
 
 def main():
