@@ -17,3 +17,54 @@ signoff:
 # the system bench's device stress block, generated from the netlist
 stress-measures:
 	python3 -m linebuf.stress benches/system.spice > benches/system_stress.spice
+
+# Records outside CI: power-up cases and the trim DAC over mismatch, schematic runs
+# The benches they need are not in the sign-off configuration, so we run them in a copy of the
+# committed project with the entries below appended to the copy's configuration.
+
+RECORDS := build/records
+RECORDS_CORNERS := tt,fast
+
+define RECORDS_BENCHES
+
+[[bench]]
+name = "powerup"
+deck = "benches/powerup.spice"
+post = "python3 -m linebuf.system_post"
+minutes = 30
+
+[[bench]]
+name = "trimdac_mm"
+command = "python3 benches/trimdac.py"
+cell = ["linebuf_core", "linebuf_input", "linebuf_output", "linebuf_trim"]
+minutes = 20
+
+[[spec]]
+name = "trim_step_mismatch"
+figure = "trimdac_mm.step_mv"
+max = 0.6
+unit = "mV"
+samples = 8
+at = {temp = 27}
+about = "Largest adjacent trim step, fixed-seed mismatch, 27 C"
+endef
+export RECORDS_BENCHES
+
+.PHONY: records-project powerup trimdac-mismatch
+
+records-project:
+	rm -rf $(RECORDS)/project
+	mkdir -p $(RECORDS)/project
+	git archive HEAD | tar -xf - -C $(RECORDS)/project
+	printf '%s\n' "$$RECORDS_BENCHES" >> $(RECORDS)/project/$(CONFIG)
+
+# clock on time, 20 us late and stopped, then the bias 10 us late
+powerup: records-project
+	cd $(RECORDS)/project && signoff sim $(CONFIG) powerup --corner $(RECORDS_CORNERS) \
+		--at clock_delay=2.5e-6,22.5e-6,1 -j 2 --out build/powerup_clock
+	cd $(RECORDS)/project && signoff sim $(CONFIG) powerup --corner $(RECORDS_CORNERS) \
+		--at bias_delay=10e-6 -j 2 --out build/powerup_bias
+
+trimdac-mismatch: records-project
+	cd $(RECORDS)/project && signoff sim $(CONFIG) trimdac_mm --corner tt --samples 8 -j 2 \
+		--out build/trimdac_mismatch
