@@ -17,10 +17,7 @@ quit
 
 
 def main():
-    levels = harness.pump_transient(reltol="1e-4")
-    print("* .noise with vx and vg held at the levels of one pump transient; the pump's own noise and ripple are left out, so this is an estimate")
-    print(f"held_vx_v = {levels['vx']:.4f}")
-    print(f"held_vg_v = {levels['vg']:.4f}")
+    levels = harness.held_levels(".noise, an estimate that leaves out the pump's own noise and ripple,")
     text = harness.run("noise", harness.held_body(levels, 16, ANALYSIS, input_line="vinput input_source 0 dc {vdd/2} ac 1"))
     total = harness.value(text, "inoise_total")
     if not total > 0:

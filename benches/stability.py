@@ -26,10 +26,7 @@ quit
 
 
 def main():
-    levels = harness.pump_transient(reltol="1e-4")
-    print("* AC analysis with vx and vg held at the levels of one pump transient; the switching doublers are left out")
-    print(f"held_vx_v = {levels['vx']:.4f}")
-    print(f"held_vg_v = {levels['vg']:.4f}")
+    levels = harness.held_levels("AC analysis, the switching doublers left out,")
     text = harness.run("loop", harness.held_body(levels, 16, ANALYSIS, loop="inn"))
     ugb = harness.value(text, "ugb_hz")
     print(f"ugb_mhz = {ugb / 1e6:.3f}")

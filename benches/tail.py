@@ -13,8 +13,7 @@ def main():
     vectors = tail.tail_vectors(harness.cells() + "\n" + top_text, "xdut", expected)
     print(f"tail_fingers = {len(vectors)}")
 
-    levels = harness.pump_transient(reltol="1e-4")
-    print("* operating points with vx and vg held at the levels of one pump transient")
+    levels = harness.held_levels("operating points")
     inputs = (harness.vdd() / 2, harness.vdd() - 0.15)
     steps = [[f"alter vinput dc = {level:.6f}"] for level in inputs]
     prints = {f"finger{index}": vector for index, vector in enumerate(vectors)}

@@ -49,8 +49,7 @@ quit
 
 
 def main():
-    levels = harness.pump_transient(reltol="1e-4")
-    print("* operating points with vx and vg held at the levels of one pump transient")
+    levels = harness.held_levels("operating points")
     print(f"deviation_nominal_uv = {deviation(levels, 16, 'nominal'):.3f}")
 
     original = harness.cells()

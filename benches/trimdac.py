@@ -8,10 +8,7 @@ from linebuf import harness, trimdac  # noqa: E402
 
 
 def main():
-    levels = harness.pump_transient(reltol="1e-4")
-    print("* operating points with vx and vg held at the levels of one pump transient")
-    print(f"held_vx_v = {levels['vx']:.4f}")
-    print(f"held_vg_v = {levels['vg']:.4f}")
+    levels = harness.held_levels("operating points")
     steps = [harness.code_alters(code) for code in range(32)]
     points = harness.operating_points(levels, steps, {"offset": "v(out) - v(inp)"}, "codes")
     offsets = [point["offset"] for point in points]

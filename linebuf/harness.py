@@ -79,6 +79,15 @@ rinput input_source inp 600
     return levels
 
 
+def held_levels(analysis):
+    """One loosely-toleranced pump transient for the levels at which an analysis holds vx and vg, printed."""
+    levels = pump_transient(reltol="1e-4")
+    print(f"* {analysis} with vx and vg held at the levels of one pump transient")
+    print(f"held_vx_v = {levels['vx']:.4f}")
+    print(f"held_vg_v = {levels['vg']:.4f}")
+    return levels
+
+
 def held_body(levels, code, analysis, input_line="vinput input_source 0 dc {vdd/2}", loop="out"):
     """A deck body of the circuit with the clock stopped and vx, vg held at a pump transient's levels."""
     netlist = folder() / "held_cells.spice"
