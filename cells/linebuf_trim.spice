@@ -25,19 +25,40 @@ xc3 mid3 source sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 .subckt linebuf_trim vdd vss nbias trim4 trim3 trim2 trim1 trim0 fold_a fold_b
 
 * Reference from nbias
-* W = 2 against the W = 4 bias diode, about 5 uA, wide to hold the ratio's mismatch near 3 % (hand estimate)
-xmref pref nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.0 as=1.0 pd=5.0 ps=5.0
-* PMOS diode, four fingers, wide so that xmref keeps 0.37 V at ss, -40 C, 1.62 V
-xpd1 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpd2 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpd3 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpd4 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Four strings of four W = 2 L = 2 devices, about 4.2 uA. Every device has the shape of the input
+* stage's tail reference and the bias diode's length, so the ratio follows the bias diode over corners
+* as the single W = 2 L = 2 mirror did. The 64 um2 gave 0.74 % sigma of reference current in a 40-seed
+* tt_mm run with nbias held, where that single mirror gave 2.8 %.
+xmref1a pref nbias stack1_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ top of one string, a quarter of the reference
+xmref1b stack1_1 nbias stack1_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
+xmref1c stack1_2 nbias stack1_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
+xmref1d stack1_3 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
+xmref2a pref nbias stack2_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ top of one string, a quarter of the reference
+xmref2b stack2_1 nbias stack2_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
+xmref2c stack2_2 nbias stack2_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
+xmref2d stack2_3 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
+xmref3a pref nbias stack3_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ top of one string, a quarter of the reference
+xmref3b stack3_1 nbias stack3_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
+xmref3c stack3_2 nbias stack3_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
+xmref3d stack3_3 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
+xmref4a pref nbias stack4_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ top of one string, a quarter of the reference
+xmref4b stack4_1 nbias stack4_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
+xmref4c stack4_2 nbias stack4_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
+xmref4d stack4_3 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
 
-* The width of xpset alone sets the unit current. W = 2.76 gave 69.5 nA in the whole
-* buffer (a 0.608 mV mean step at gm1 = 229 uS), so it is cut by the 15 nA per um
-* slope to aim at 2 Iu / gm1 = 0.567 mV.
+* PMOS diode, four fingers
+* The diode is kept shorter than xpset on purpose. That gives the unit current a slope of about
+* -0.05 %/C at tt (-40 to 85 C), the sign of the pair's gm, which keeps the trimmed offset's drift down.
+* Equal lengths gave +0.03 %/C.
+xpd1 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide, so the strings keep 0.41 V at ss, -40 C, 1.62 V
+xpd2 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide, so the strings keep 0.41 V at ss, -40 C, 1.62 V
+xpd3 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide, so the strings keep 0.41 V at ss, -40 C, 1.62 V
+xpd4 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide, so the strings keep 0.41 V at ss, -40 C, 1.62 V
+
+* The width of xpset alone sets the unit current. W = 17.4 gave 64.0 nA with the folding nodes at
+* 0.35 V at tt, and its 139 um2 holds the mirror's share to 0.95 % sigma (same 40-seed run).
 * Its drain area also carries the gate line's wire load, about 40 fF over the array.
-xpset ngate pref vdd vdd sky130_fd_pr__pfet_01v8 w=2.45 l=4 ad=35 as=0.71 pd=40 ps=7.96
+xpset ngate pref vdd vdd sky130_fd_pr__pfet_01v8 w=17.4 l=8 ad=35 as=5.05 pd=40 ps=35.38
 
 * Unit reference diode, eight units
 xref1 ngate ngate vss linebuf_trim_unit
