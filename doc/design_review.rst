@@ -41,7 +41,7 @@ on the pending list.
      - serious
      - Step centred at 0.567 mV, last search move keeps the better of the two bracketing codes, large unit sinks.
      - ``trimdac``, unit tests of the search
-     - passes at the three corners in ``trimdac`` (0.564 to 0.566 mV, range 8.41 to 8.44 mV) and in the unit tests; over 8 mismatch samples the step spread from 0.512 to 0.602 mV and the range from 7.61 to 8.90 mV, so the window does not hold over mismatch (records outside CI, open)
+     - passes at the three corners in ``trimdac`` (0.564 to 0.566 mV, range 8.41 to 8.44 mV) and in the unit tests; over 8 mismatch samples the step is 0.564 to 0.595 mV and the range 8.27 to 8.73 mV, after the reference chain was enlarged (records outside CI)
    * - R5
      - 1.8 V devices on the folding nodes can see Vddx during power-up.
      - serious

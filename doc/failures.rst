@@ -36,6 +36,19 @@ measured 229 uS.
 Fix: the reference PMOS that sets the unit current was narrowed from 2.76 to 2.45 um. The largest step is
 now 0.564 to 0.566 mV and the range 8.40 to 8.44 mV at tt, slow and fast (27 C).
 
+Trim step window lost over mismatch
+-----------------------------------
+Case: over eight fixed-seed mismatch samples at tt, 27 C, the largest trim step reached 0.6015 mV on one
+sample and the range fell to 7.61 mV on another (records outside CI, trim DAC over mismatch).
+
+Cause: the step and the range moved together, so the unit current's global scale spread by about 5 %
+(one sigma). The reference chain started from a W = 2, L = 2 mirror of the bias diode (2.8 %) and a
+narrow PMOS mirror (2.3 %).
+
+Fix: the mirror from ``nbias`` is sixteen W = 2, L = 2 devices in four strings, and the PMOS mirror is
+W = 16 and 17.4 um, all at the same lengths as before so that the unit current still follows gm1 over
+corners. The same eight samples now give steps of 0.564 to 0.595 mV and ranges of 8.27 to 8.73 mV.
+
 Trim unit sinks: internal nodes far above every supply
 -------------------------------------------------------
 Case: in the ``system`` transient the internal nodes of the stacked unit sinks climbed to 5.0 to 5.7 V

@@ -288,8 +288,9 @@ mismatch. Here the same script runs on eight fixed-seed mismatch
 samples at tt, 27 C, the production trim temperature. A step must stay at or below 0.6 mV, and the
 range at or above 8 mV.
 
-Made by ``signoff sim signoff/linebuf.toml trimdac_mm --corner tt --samples 8 -j 2 --out build/sim_Dmm``
-(run folders ``tt_temp_27_sample_1`` to ``tt_temp_27_sample_8``, seeds 1 to 8).
+The first table was made on commit ad97700 by ``signoff sim signoff/linebuf.toml trimdac_mm --corner tt
+--samples 8 -j 2 --out build/sim_Dmm`` (run folders ``tt_temp_27_sample_1`` to ``tt_temp_27_sample_8``,
+seeds 1 to 8).
 
 .. list-table::
    :header-rows: 1
@@ -349,11 +350,48 @@ Made by ``signoff sim signoff/linebuf.toml trimdac_mm --corner tt --samples 8 -j
      - -0.966
      - 7.705
 
-Two of the eight samples leave the window. Sample 5 has a largest step of 0.6015 mV, 1.5 uV over the
-limit, and sample 7 has a range of 7.61 mV, short of 8 mV because its whole scale is low (a largest step
-of only 0.512 mV). Over these samples the largest step has a spread of 0.028 mV (one sigma) about
-0.575 mV, so the 0.533 to 0.600 mV window of the design review's item R4 holds little more than one
-sigma on either side. As drawn, the trim DAC does not hold its window over mismatch.
+Two of the eight samples left the window on commit ad97700. Sample 5 had a largest step of 0.6015 mV,
+1.5 uV over the limit, and sample 7 a range of 7.61 mV, short of 8 mV because its whole scale was low (a
+largest step of only 0.512 mV). The step and the range moved together, so the unit current's global
+scale was at fault, not the units. The reference chain was then enlarged (the mirror from ``nbias`` as
+sixteen W = 2, L = 2 devices, the PMOS mirror at W = 16 and 17.4 um), which cut the chain's own share of
+the unit current's spread from 2.9 % to 1.1 % in a mismatch run of the DAC alone. The same record on
+commit 4175594, made by ``make trimdac-mismatch``, stays inside the window on every sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Largest step (mV)
+     - Range (mV)
+   * - 1
+     - 0.5883
+     - 8.709
+   * - 2
+     - 0.5946
+     - 8.731
+   * - 3
+     - 0.5644
+     - 8.356
+   * - 4
+     - 0.5665
+     - 8.328
+   * - 5
+     - 0.5733
+     - 8.383
+   * - 6
+     - 0.5795
+     - 8.332
+   * - 7
+     - 0.5862
+     - 8.274
+   * - 8
+     - 0.5857
+     - 8.595
+
+The range now spreads by 0.185 mV (one sigma, 2.2 %), against about 4.6 % before. The 10 uA bias diode
+in the input stage still adds about 2 % to the unit current's spread in the DAC alone; in the buffer
+it moves the tail current, and so gm1, the same way, which the record above includes.
 
 Configuration
 -------------
