@@ -58,3 +58,10 @@ def test_unterminated_subcircuit_fails(tmp_path):
     broken.write_text(".subckt half a b\nxn a b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n")
     with pytest.raises(ValueError):
         netlist.read([broken])
+
+
+def test_committed_stress_block_is_current():
+    nets, top = netlist.deck_instance("benches/system.spice")
+    devices = netlist.flatten(netlist.read([f"cells/{top}.spice"]), top, "xdut", nets)
+    committed = open("benches/system_stress.spice").read().split("\n")[1:]
+    assert [line for line in committed if line] == stress.control_block(devices), "run make stress-measures"
