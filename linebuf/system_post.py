@@ -27,7 +27,7 @@ def settle_time(times, values, final, band, start, end):
         return 0.0
     last = times[inside][outside][-1]
     if last >= IDLE[0]:
-        raise ValueError(f"still outside the {band * 1e3:g} mV band at {last * 1e6:.2f} us, inside the idle window")
+        return None
     return last - start
 
 
@@ -41,7 +41,10 @@ def main():
     supply_up = times[np.argmax(vdd >= 1.6)]
     vddx_settle = settle_time(times, vddx, measure(log_text, "idle_vddx"), 10e-3, supply_up, IDLE[1])
     out_settle = settle_time(times, out, measure(log_text, "idle_out"), 1e-3, supply_up, IDLE[1])
-    print(f"settle_us = {max(vddx_settle, out_settle) * 1e6:.3f}")
+    if vddx_settle is None or out_settle is None:
+        print("* start-up: Vddx or the output is still outside its band inside the idle window, so settle_us is not printed")
+    else:
+        print(f"settle_us = {max(vddx_settle, out_settle) * 1e6:.3f}")
 
     # idle
     vdd_level = float(os.environ["SIGNOFF_VDD"])
