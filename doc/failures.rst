@@ -33,8 +33,9 @@ Case: the first whole-buffer ``trimdac`` run at tt gave a mean step of 0.608 mV 
 Cause: the unit current was set to 68 nA from the planned gm1 of 240 uS, while the input-stage bench
 measured 229 uS.
 
-Fix: the reference PMOS that sets the unit current was narrowed from 2.76 to 2.45 um. The largest step is
-now 0.564 to 0.566 mV and the range 8.40 to 8.44 mV at tt, slow and fast (27 C).
+Fix: the reference PMOS that sets the unit current was narrowed from 2.76 to 2.45 um, which gave a largest
+step of 0.564 to 0.566 mV at tt, slow and fast (27 C). After the later reference-chain change the CI run
+gives 0.554 to 0.577 mV and a range of 8.27 to 8.61 mV.
 
 Trim step window lost over mismatch
 -----------------------------------
@@ -91,7 +92,7 @@ Fix: the clock driver keeps its topology but is built from 5 V devices, and so a
 so the overshoot lands on thick oxide. This departs from the plan's rule that the rest of the Vdd domain
 is 1.8 V. It costs about 6 % more pump supply current and more Vddx ripple (1.48 to 1.64 mV pp at slow
 and fast, against 0.80 to 1.45 before). The worst 1.8 V device is now the trim DAC's reference PMOS at
-1.887 V at fast, and the worst 5 V device 4.08 V (system bench, slow and fast).
+1.89 V at fast, and the worst 5 V device 4.08 V (system bench in the CI run).
 
 Trimmed large offset bows the transfer
 --------------------------------------
@@ -115,12 +116,14 @@ Case: the DC loop gain at mid-range is 84 dB at fast against the plan's 90 dB (`
 Cause: the low-threshold output PMOS has only about 0.3 V of source-gate voltage at fast, which squeezes
 the cascoded PMOS mirror above it.
 
-Fix: none yet. The specification's own row, the deviation, holds with room at fast (10 uV against 80), so
+Fix: none yet. The specification's own row, the deviation, holds with room at fast (9 uV against 80), so
 this is a budget miss that the model will have to carry for THD.
 
 Slow corner headroom
 --------------------
-At slow (ss, 1.62 V, -40 C) the system bench gives Vddx - Vdd = 1.320 V and a follower Vds of 0.202 V.
-The headroom meets both the design target of 1.25 V and the stated 1.3 V with only 20 mV to spare, and
-the follower's Vds sits just under the 0.21 to 0.26 V aim, inside the 0.15 to 0.35 V window. The tail
-current still changes by only 2.2 % between mid-supply and 1.47 V input there.
+At slow (ss, 1.62 V, -40 C) the system bench in the CI run gives Vddx - Vdd = 1.311 V and a follower Vds
+of 0.195 V. The headroom meets the design target of 1.25 V and the stated 1.3 V with only 11 mV to spare,
+and the follower's Vds sits 15 mV under the 0.21 to 0.26 V aim, inside the 0.15 to 0.35 V window. The
+5 V clock driver cost about 9 mV of it. The tail current still changes by only 2.3 % between mid-supply
+and 1.47 V input there, so the headroom holds, but a wider offset diode in the replica stack would buy
+back margin.
