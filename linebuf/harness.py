@@ -36,7 +36,7 @@ def value(text, name):
 
 
 def cells(path=None):
-    """The netlist that signoff gave, optionally with vx and vg held at fixed levels inside the core."""
+    """The netlist that signoff gave the bench."""
     return Path(path or os.environ["SIGNOFF_NETLIST"]).read_text()
 
 
