@@ -33,7 +33,7 @@ def with_pair_offset(netlist_text, offset):
     return text
 
 
-def deviation(levels, code, name):
+def deviation(levels, code, name, netlist_text=None):
     step = (harness.vdd() - 0.3) / (SWEEP_POINTS - 1)
     analysis = f"""
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14
@@ -43,7 +43,7 @@ wrdata {name}.dat v(out) v(inp)
 quit
 .endc
 """
-    harness.run(name, harness.held_body(levels, code, analysis))
+    harness.run(name, harness.held_body(levels, code, analysis, netlist_text=netlist_text))
     inputs, waves = spectrum.read_wrdata(harness.folder() / f"{name}.dat", ["out", "inp"])
     return linearity.deviation_uv(waves["inp"], waves["out"])
 
@@ -57,10 +57,8 @@ def main():
     worst = 0.0
     for sign, name in ((+1, "positive"), (-1, "negative")):
         shifted = with_pair_offset(original, sign * PAIR_OFFSET_V)
-        harness.cells = lambda path=None: shifted
-        measure = lambda code: harness.operating_points(levels, [harness.code_alters(code)], {"offset": "v(out) - v(inp)"}, f"{name}_search{code}")[0]["offset"]
-        result = trim.search(measure)
-        bow = deviation(levels, result.code, f"{name}_trimmed")
+        result = trim.search(lambda code: harness.offset(levels, code, f"{name}_search{code}", netlist_text=shifted))
+        bow = deviation(levels, result.code, f"{name}_trimmed", shifted)
         print(f"trim_code_{name} = {result.code}")
         print(f"trimmed_offset_{name}_mv = {result.offset * 1e3:.4f}")
         print(f"deviation_{name}_uv = {bow:.3f}")

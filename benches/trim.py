@@ -9,18 +9,9 @@ from linebuf import harness, trim  # noqa: E402
 DIRECTION = +1
 DRIFT_TEMPS = (-40, 85)
 
-OFFSET_OP = """
-.control
-op
-print v(out)-v(inp)
-.endc
-"""
-
 
 def offset_at(levels, code, temp=None):
-    analysis = OFFSET_OP if temp is None else OFFSET_OP.replace("op\n", f"option temp={temp}\nop\n", 1)
-    text = harness.run(f"offset_code{code}" + ("" if temp is None else f"_{temp}c"), harness.held_body(levels, code, analysis))
-    return harness.value(text, r"v\(out\)-v\(inp\)")
+    return harness.offset(levels, code, f"offset_code{code}" + ("" if temp is None else f"_{temp}c"), temp)
 
 
 def main():

@@ -88,10 +88,11 @@ def held_levels(analysis):
     return levels
 
 
-def held_body(levels, code, analysis, input_line="vinput input_source 0 dc {vdd/2}", loop="out"):
-    """A deck body of the circuit with the clock stopped and vx, vg held at a pump transient's levels."""
+def held_body(levels, code, analysis, input_line="vinput input_source 0 dc {vdd/2}", loop="out", netlist_text=None):
+    """A deck body of the circuit with the clock stopped and vx, vg held at a pump transient's levels.
+    `netlist_text` replaces signoff's netlist, for a bench that plants a deliberate offset."""
     netlist = folder() / "held_cells.spice"
-    netlist.write_text(held(cells(), levels["vx"], levels["vg"]))
+    netlist.write_text(held(netlist_text or cells(), levels["vx"], levels["vg"]))
     return f"""
 .include "{netlist}"
 .include "{ROOT}/cells/linebuf.spice"
@@ -108,18 +109,24 @@ def vdd():
     return float(os.environ["SIGNOFF_VDD"])
 
 
-def operating_points(levels, steps, prints, name):
-    """One run of several operating points with vx and vg held. Each step is a list of alter commands; the
-    expressions in `prints` are echoed as NAME_STEP = value."""
+def operating_points(levels, steps, prints, name, netlist_text=None):
+    """One run of several operating points with vx and vg held. Each step is a list of alter or option
+    commands; the expressions in `prints` are echoed as NAME_STEP = value."""
     lines = [".control"]
     for index, alters in enumerate(steps):
         lines += [*alters, "op"]
         for label, expression in prints.items():
             lines += [f"let result = {expression}", f'echo "{label}_{index} = $&result"']
     lines += ["quit", ".endc"]
-    text = run(name, held_body(levels, 16, "\n".join(lines)))
+    text = run(name, held_body(levels, 16, "\n".join(lines), netlist_text=netlist_text))
     return [{label: value(text, f"{label}_{index}") for label in prints} for index in range(len(steps))]
 
 
 def code_alters(code):
     return [f"alter vtrim{bit} dc = {vdd() * ((code >> bit) & 1):.6f}" for bit in range(5)]
+
+
+def offset(levels, code, name, temp=None, netlist_text=None):
+    """Output minus input at mid-supply and one trim code, on an operating point with vx and vg held."""
+    step = code_alters(code) + ([] if temp is None else [f"option temp={temp}"])
+    return operating_points(levels, [step], {"offset": "v(out) - v(inp)"}, name, netlist_text)[0]["offset"]

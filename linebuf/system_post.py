@@ -1,22 +1,15 @@
 """Figures of the system bench, from its run log and waveforms in $SIGNOFF_DIR."""
 
 import os
-import re
 from pathlib import Path
 
 import numpy as np
 
 from linebuf import netlist, spectrum, stress
+from linebuf.harness import value as measure
 
 TONE_HZ = 100e3
 IDLE = (12e-6, 17e-6)
-
-
-def measure(log_text, name):
-    match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log_text)
-    if not match:
-        raise ValueError(f"the run log has no measure {name}")
-    return float(match[1])
 
 
 def settle_time(times, values, final, band, start, end):
