@@ -50,6 +50,43 @@ about = "Largest adjacent trim step, fixed-seed mismatch, 27 C"
 endef
 export RECORDS_BENCHES
 
+# The crossings of the specification's ranges that the three sign-off corners do not reach. They are
+# corners of the records copy only, because the locked file alone sets the sign-off corners.
+
+define CROSSING_CORNERS
+
+[[corner]]
+name = "cold"
+process = "ss"
+vdd = 1.62
+temp = -40
+
+[[corner]]
+name = "hot_low"
+process = "ff"
+vdd = 1.62
+temp = 85
+
+[[corner]]
+name = "hot_low_rc_high"
+process = "ff"
+vdd = 1.62
+temp = 85
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "cold_rc_low"
+process = "ss"
+vdd = 1.62
+temp = -40
+res = "low"
+cap = "low"
+endef
+export CROSSING_CORNERS
+
+CROSSINGS := cold,hot_low,hot_low_rc_high,cold_rc_low
+
 .PHONY: records-project powerup trimdac-mismatch
 
 records-project:
@@ -57,6 +94,7 @@ records-project:
 	mkdir -p $(RECORDS)/project
 	git archive HEAD | tar -xf - -C $(RECORDS)/project
 	printf '%s\n' "$$RECORDS_BENCHES" >> $(RECORDS)/project/$(CONFIG)
+	printf '%s\n' "$$CROSSING_CORNERS" >> $(RECORDS)/project/$(CONFIG)
 
 # clock on time, 20 us late and stopped, then the bias 10 us late
 powerup: records-project
