@@ -34,7 +34,7 @@ let gm1_us = (@m.xin.xpaira0.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira1.ms
 let id1 = @m.xin.xpaira0.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira1.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira2.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira3.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira4.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira5.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira6.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira7.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira8.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira9.msky130_fd_pr__pfet_g5v0d10v5[id]
 let gm_over_id = gm1_us*1e-6/abs(id1)
 let pair_id_ua = abs(id1)*1e6
-let tail_ua = abs(@m.xin.xtail0.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xtail1.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xtail2.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xtail3.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
+let tail_ua = abs(@m.xin.xtail0.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xtail1.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xtail2.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xtail3.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xtail4.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
 let pair_vsd = v(xin.tail) - v(fold_a)
 let pair_vds_margin_v = pair_vsd - abs(@m.xin.xpaira0.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let tail_vsd = v(vddx) - v(xin.tail)

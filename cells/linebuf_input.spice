@@ -6,14 +6,40 @@ xfeed ibias nbias sky130_fd_pr__res_generic_po w=0.33 l=0.33  $ minimum poly lin
 xbias nbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2  $ the macro's bias diode, 10 uA
 
 * tail reference
-xtailref ptail nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2  $ 5 uA from the 10 uA diode
-xtaildio ptail ptail vddx vddx sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 ad=18 as=18 pd=61.2 ps=61.2  $ one tail finger, 5 uA
+* Four strings of four W = 2, L = 2 devices, the trim DAC's reference shape, so that the unit current
+* and the tail current follow the bias diode alike and the trim step holds over mismatch. About 4.2 uA.
+xtailref1a ptail nbias tstack1_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ top of one string, a quarter of the reference
+xtailref1b tstack1_1 nbias tstack1_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
+xtailref1c tstack1_2 nbias tstack1_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
+xtailref1d tstack1_3 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
+xtailref2a ptail nbias tstack2_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ top of one string, a quarter of the reference
+xtailref2b tstack2_1 nbias tstack2_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
+xtailref2c tstack2_2 nbias tstack2_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
+xtailref2d tstack2_3 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
+xtailref3a ptail nbias tstack3_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ top of one string, a quarter of the reference
+xtailref3b tstack3_1 nbias tstack3_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
+xtailref3c tstack3_2 nbias tstack3_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
+xtailref3d tstack3_3 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
+xtailref4a ptail nbias tstack4_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ top of one string, a quarter of the reference
+xtailref4b tstack4_1 nbias tstack4_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
+xtailref4c tstack4_2 nbias tstack4_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
+xtailref4d tstack4_3 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
+
+* The reference finger's drain sits where the fingers' drains sit, one pair-like Vsg above inn, so
+* that the whole finger row keeps one Vsd as the input moves. The fingers' output conductance at -40 C
+* would otherwise cost about 2.3 % of tail current between mid-supply and vdd - 0.15 V.
+xtaildio tref ptail vddx vddx sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 ad=18 as=18 pd=61.2 ps=61.2  $ reference finger, matched to the tail
+xtailrep0 ptail inn tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ four pair fingers at the pair's current density, so its Vsg is the pair's
+xtailrep1 ptail inn tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ four pair fingers at the pair's current density, so its Vsg is the pair's
+xtailrep2 ptail inn tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ four pair fingers at the pair's current density, so its Vsg is the pair's
+xtailrep3 ptail inn tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ four pair fingers at the pair's current density, so its Vsg is the pair's
 
 * tail
-xtail0 tail ptail vddx vddx sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 ad=18 as=18 pd=61.2 ps=61.2  $ long L and weak inversion hold the current within 3 % down to 0.35 V
-xtail1 tail ptail vddx vddx sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 ad=18 as=18 pd=61.2 ps=61.2  $ long L and weak inversion hold the current within 3 % down to 0.35 V
-xtail2 tail ptail vddx vddx sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 ad=18 as=18 pd=61.2 ps=61.2  $ long L and weak inversion hold the current within 3 % down to 0.35 V
-xtail3 tail ptail vddx vddx sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 ad=18 as=18 pd=61.2 ps=61.2  $ long L and weak inversion hold the current within 3 % down to 0.35 V
+xtail0 tail ptail vddx vddx sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 ad=18 as=18 pd=61.2 ps=61.2  $ five fingers of the reference, 21 uA
+xtail1 tail ptail vddx vddx sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 ad=18 as=18 pd=61.2 ps=61.2  $ five fingers of the reference, 21 uA
+xtail2 tail ptail vddx vddx sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 ad=18 as=18 pd=61.2 ps=61.2  $ five fingers of the reference, 21 uA
+xtail3 tail ptail vddx vddx sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 ad=18 as=18 pd=61.2 ps=61.2  $ five fingers of the reference, 21 uA
+xtail4 tail ptail vddx vddx sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 ad=18 as=18 pd=61.2 ps=61.2  $ five fingers of the reference, 21 uA
 
 * input pair
 xpaira0 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion

@@ -55,10 +55,11 @@ xpd2 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58
 xpd3 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide, so the strings keep 0.41 V at ss, -40 C, 1.62 V
 xpd4 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide, so the strings keep 0.41 V at ss, -40 C, 1.62 V
 
-* The width of xpset alone sets the unit current. W = 17.4 gave 64.0 nA with the folding nodes at
-* 0.35 V at tt, and its 139 um2 holds the mirror's share to 0.95 % sigma (same 40-seed run).
+* The width of xpset alone sets the unit current. W = 18.3 gives about 67 nA at tt (half the step
+* times gm1), which centres the step for the 21 uA tail. At W = 17.4 its 139 um2 held the mirror's
+* share to 0.95 % sigma (same 40-seed run).
 * Its drain area also carries the gate line's wire load, about 40 fF over the array.
-xpset ngate pref vdd vdd sky130_fd_pr__pfet_01v8 w=17.4 l=8 ad=35 as=5.05 pd=40 ps=35.38
+xpset ngate pref vdd vdd sky130_fd_pr__pfet_01v8 w=18.3 l=8 ad=35 as=5.31 pd=40 ps=37.18
 
 * Unit reference diode, eight units
 xref1 ngate ngate vss linebuf_trim_unit
