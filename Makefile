@@ -1,7 +1,7 @@
 CONFIG := signoff/linebuf.toml
 CORNER := tt
 
-.PHONY: test sim signoff stress-measures
+.PHONY: test sim signoff
 
 # unit tests of the product's measurements and trim search
 test:
@@ -14,10 +14,6 @@ sim:
 signoff:
 	signoff run $(CONFIG)
 
-# the system bench's device stress block, generated from the netlist
-stress-measures:
-	python3 -m linebuf.stress benches/system.spice > benches/system_stress.spice
-
 # Records outside CI: power-up cases and the trim DAC over mismatch, schematic runs
 # The benches they need are not in the sign-off configuration, so we run them in a copy of the
 # committed project with the entries below appended to the copy's configuration.
@@ -29,8 +25,8 @@ define RECORDS_BENCHES
 
 [[bench]]
 name = "powerup"
-deck = "benches/powerup.spice"
-post = "python3 -m linebuf.system_post"
+command = "python3 benches/powerup.py"
+cell = ["linebuf_core", "linebuf_input", "linebuf_output", "linebuf_trim"]
 minutes = 30
 
 [[bench]]

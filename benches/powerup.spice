@@ -1,4 +1,4 @@
-Line buffer power-up bench: late clock, stopped clock and late bias
+* Line buffer power-up bench: late clock, stopped clock and late bias
 
 .include ../cells/linebuf.spice
 
@@ -68,7 +68,3 @@ echo "vddx_settled_at_us = $&settled"
 let settled = vecmax(time * out_outside) * 1e6
 echo "out_settled_at_us = $&settled"
 .endc
-
-* device stress, run after the transient
-.include system_stress.spice
-.end

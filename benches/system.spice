@@ -1,4 +1,4 @@
-Line buffer system bench: power-up, pump start, idle, 100 kHz tone
+* Line buffer system bench: power-up, pump start, idle, 100 kHz tone
 
 .include environment.spice
 .include ../cells/linebuf.spice
@@ -29,7 +29,3 @@ run
 linearize v(out) v(inp) v(vddx) v(vdd)
 wrdata system.dat v(out) v(inp) v(vddx) v(vdd)
 .endc
-
-* device stress, run after the transient
-.include system_stress.spice
-.end

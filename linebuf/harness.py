@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from linebuf import netlist, stress
+
 ROOT = Path(__file__).resolve().parent.parent
 PUMP_TRANSIENT_US = 15
 
@@ -41,10 +43,16 @@ def cells(path=None):
 
 
 def held(netlist_text, vx, vg):
-    """Insert sources on the doubler outputs into the core's subcircuit."""
+    """Insert sources on the doubler outputs into the core's subcircuit. The nets vx and vg are labelled
+    in the drawn core, so they keep their names in the extraction; a core without them raises, since a
+    source on a new net would hold nothing."""
     match = re.search(r"(?ims)^\.subckt\s+linebuf_core\b.*?^(?=\.ends)", netlist_text)
     if not match:
         raise ValueError("the netlist has no linebuf_core")
+    body = re.sub(r"(?m)^\s*\*.*$", "", match[0]).lower()
+    for net in ("vx", "vg"):
+        if not re.search(rf"(?m)^[xmc]\S*\s(?:[^\n=]*\s)?{net}(?=\s)", body):
+            raise ValueError(f"no device of linebuf_core is on the net {net}")
     sources = f"vhold_x vx vss dc {vx:.6f}\nvhold_g vg vss dc {vg:.6f}\n"
     return netlist_text[:match.end()] + sources + netlist_text[match.end():]
 
@@ -130,3 +138,25 @@ def offset(levels, code, name, temp=None, netlist_text=None):
     """Output minus input at mid-supply and one trim code, on an operating point with vx and vg held."""
     step = code_alters(code) + ([] if temp is None else [f"option temp={temp}"])
     return operating_points(levels, [step], {"offset": "v(out) - v(inp)"}, name, netlist_text)[0]["offset"]
+
+
+def whole_circuit(deck, name):
+    """Run a whole-circuit deck body on the simulated netlist, with the stress of every MOSFET in it.
+
+    The devices are read from the netlist that is simulated, so an extracted core is judged on its own
+    devices, and they must hold the schematic's gate width of every model. Parameters that the body
+    declares take the values that signoff sets for the run (--at NAME=VALUE). Returns the run's output
+    and the judged devices.
+    """
+    body = ROOT / deck
+    nets, top = netlist.deck_instance(body)
+    top_file = ROOT / "cells" / f"{top}.spice"
+    simulated = netlist.flatten(netlist.read([os.environ["SIGNOFF_NETLIST"], top_file]), top, "xdut", nets)
+    drawn = netlist.flatten(netlist.read([top_file]), top, "xdut", nets)
+    stress.check_coverage(simulated, drawn)
+    devices = stress.judged(simulated)
+    print(f"stress_devices = {len(devices)}")
+    declared = re.findall(r"(?im)^\.param\s+(\w+)\s*=", body.read_text())
+    parameters = [f".param {name}={os.environ[f'SIGNOFF_{name.upper()}']}" for name in declared if f"SIGNOFF_{name.upper()}" in os.environ]
+    lines = [f'.include "{os.environ["SIGNOFF_NETLIST"]}"', f'.include "{body}"', *parameters, *stress.control_block(devices)]
+    return run(name, "\n".join(lines)), devices

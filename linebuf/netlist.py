@@ -9,11 +9,14 @@ HIGH_VOLTAGE = re.compile(r"sky130_fd_pr__([np]fet_g5v0d10v5|nfet_05v0_nvt|nfet_
 GROUND = {"0", "gnd"}
 
 
+SUFFIXES = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
 @dataclasses.dataclass
 class Subcircuit:
     name: str
     ports: list
-    instances: list = dataclasses.field(default_factory=list)  # (name, nodes, model)
+    instances: list = dataclasses.field(default_factory=list)  # (name, nodes, model, parameters)
 
 
 @dataclasses.dataclass
@@ -21,6 +24,31 @@ class Device:
     path: str
     model: str
     nets: list
+    parameters: dict = dataclasses.field(default_factory=dict)
+
+    def width_um(self):
+        """Total gate width in um, with any multiplier. The kit's cells give w in um; a value with a unit
+        suffix (100u) or a bare value in metres is converted."""
+        if "w" not in self.parameters:
+            raise ValueError(f"{self.path} has no w")
+        multiplier = number(self.parameters.get("m", self.parameters.get("mult", "1")))
+        return length_um(self.parameters["w"]) * multiplier
+
+    def shorted(self):
+        return len(set(self.nets)) == 1
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[kmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ValueError(f"can't read the number '{text}'")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def length_um(text):
+    value = number(text)
+    suffixed = re.search(r"\d(meg|[kmunpf])", text.lower()) is not None
+    return value * 1e6 if suffixed or value < 1e-3 else value
 
 
 def logical_lines(path, root, seen=()):
@@ -64,7 +92,8 @@ def read(paths, root="."):
                 plain = [word.lower() for word in words[1:] if "=" not in word]
                 if len(plain) < 2:
                     raise ValueError(f"{path}: can't read the instance line '{line}'")
-                inside.instances.append((first, plain[:-1], plain[-1]))
+                parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+                inside.instances.append((first, plain[:-1], plain[-1], parameters))
         if inside is not None:
             raise ValueError(f"{path}: .subckt {inside.name} has no .ends")
     return found
@@ -83,13 +112,13 @@ def flatten(subcircuits, top, instance, nodes):
         return mapping.get(name, f"{instance}.{name}")
 
     devices = []
-    for name, pins, model in cell.instances:
+    for name, pins, model, parameters in cell.instances:
         if model in subcircuits:
             devices += flatten(subcircuits, model, f"{instance}.{name}", [net(pin) for pin in pins])
         elif LOW_VOLTAGE.match(model) or HIGH_VOLTAGE.match(model):
             if len(pins) != 4:
                 raise ValueError(f"{instance}.{name}: a MOSFET needs four nets, found {len(pins)}")
-            devices.append(Device(f"{instance}.{name}", model, [net(pin) for pin in pins]))
+            devices.append(Device(f"{instance}.{name}", model, [net(pin) for pin in pins], parameters))
     return devices
 
 

@@ -1,11 +1,11 @@
-"""Figures of the system bench, from its run log and waveforms in $SIGNOFF_DIR."""
+"""Figures of the system bench, from its run log and waveforms."""
 
 import os
 from pathlib import Path
 
 import numpy as np
 
-from linebuf import netlist, spectrum, stress
+from linebuf import spectrum
 from linebuf.harness import value as measure
 
 TONE_HZ = 100e3
@@ -24,10 +24,9 @@ def settle_time(times, values, final, band, start, end):
     return last - start
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    log_text = (folder / "run.log").read_text()
-    times, waves = spectrum.read_wrdata(folder / "system.dat", ["out", "inp", "vddx", "vdd"])
+def report(folder, log_text):
+    """Print the start-up, idle and tone figures of one system run in `folder`."""
+    times, waves = spectrum.read_wrdata(Path(folder) / "system.dat", ["out", "inp", "vddx", "vdd"])
     out, vddx, vdd = waves["out"], waves["vddx"], waves["vdd"]
 
     # power-up and start-up
@@ -58,20 +57,3 @@ def main():
 
     # tone
     print(f"thd_db = {spectrum.thd_db(times, out, TONE_HZ, 2):.2f}")
-
-    # device stress
-    nets, top = netlist.deck_instance("benches/system.spice")
-    devices = netlist.flatten(netlist.read([f"cells/{top}.spice"]), top, "xdut", nets)
-    values = stress.read_values(log_text)
-    high = [device for device in devices if netlist.HIGH_VOLTAGE.match(device.model)]
-    low = [device for device in devices if netlist.LOW_VOLTAGE.match(device.model)]
-    bound, path = stress.worst(high, values)
-    print(f"stress_v = {bound:.4f}")
-    print(f"* largest 5 V device bound at {path}")
-    bound, path = stress.worst(low, values)
-    print(f"stress_1v8_v = {bound:.4f}")
-    print(f"* largest 1.8 V device bound at {path}")
-
-
-if __name__ == "__main__":
-    main()

@@ -72,9 +72,10 @@ def device(words):
     return Device(words[0], positional[:-1], positional[-1])
 
 
-def leaf(net):
-    """Last part of an extracted hierarchical net name (xinput/tail, xinput.tail)."""
-    return re.split(r"[/.]", net)[-1]
+def named(net, name):
+    """True for the net `name` itself and for its hierarchical forms (xinput/tail, xinput.tail, and
+    xinput_tail as a flattened extraction writes it)."""
+    return re.fullmatch(rf"(x[^/._]*[/._])*{re.escape(name)}", net) is not None
 
 
 def is_finger(device):
@@ -83,8 +84,7 @@ def is_finger(device):
     drain, _, source, _ = device.nets
 
     # Extraction may name either diffusion the drain, so both orders count.
-    ends = {leaf(drain), leaf(source)}
-    return ends == {TAIL_NET, SOURCE_NET}
+    return (named(drain, TAIL_NET) and named(source, SOURCE_NET)) or (named(source, TAIL_NET) and named(drain, SOURCE_NET))
 
 
 def fingers(subcircuit):

@@ -60,8 +60,49 @@ def test_unterminated_subcircuit_fails(tmp_path):
         netlist.read([broken])
 
 
-def test_committed_stress_block_is_current():
-    nets, top = netlist.deck_instance("benches/system.spice")
-    devices = netlist.flatten(netlist.read([f"cells/{top}.spice"]), top, "xdut", nets)
-    committed = open("benches/system_stress.spice").read().split("\n")[1:]
-    assert [line for line in committed if line] == stress.control_block(devices), "run make stress-measures"
+def test_extracted_fingers_cover_the_schematic():
+    extracted = [
+        netlist.Device("xdut.xcore.x0", "sky130_fd_pr__nfet_g5v0d10v5", ["a", "b", "vss", "vss"], {"w": "50u", "l": "1u"}),
+        netlist.Device("xdut.xcore.x1", "sky130_fd_pr__nfet_g5v0d10v5", ["vss", "b", "a", "vss"], {"w": "5e-05", "l": "1e-06"}),
+        netlist.Device("xdut.xcore.x2", "sky130_fd_pr__pfet_01v8", ["c", "d", "vdd", "vdd"], {"w": "1", "l": "0.15", "m": "2"}),
+        netlist.Device("xdut.xcore.x3", "sky130_fd_pr__pfet_01v8", ["vdd", "vdd", "vdd", "vdd"], {"w": "4", "l": "0.15"}),
+    ]
+    drawn = [
+        netlist.Device("xdut.xcore.xbig", "sky130_fd_pr__nfet_g5v0d10v5", ["a", "b", "vss", "vss"], {"w": "100", "l": "1", "nf": "2"}),
+        netlist.Device("xdut.xcore.xp", "sky130_fd_pr__pfet_01v8", ["c", "d", "vdd", "vdd"], {"w": "2", "l": "0.15"}),
+    ]
+    stress.check_coverage(extracted, drawn)
+    assert [device.path for device in stress.judged(extracted)] == ["xdut.xcore.x0", "xdut.xcore.x1", "xdut.xcore.x2"]
+
+
+@pytest.mark.parametrize("lost", [0, 1])
+def test_lost_finger_fails_coverage(lost):
+    fingers = [netlist.Device(f"xdut.x{index}", "sky130_fd_pr__nfet_01v8", ["a", "b", "0", "0"], {"w": "1"}) for index in range(4)]
+    drawn = [netlist.Device("xdut.xn", "sky130_fd_pr__nfet_01v8", ["a", "b", "0", "0"], {"w": "4"})]
+    with pytest.raises(ValueError, match="differ"):
+        stress.check_coverage(fingers[:lost] + fingers[lost + 1:], drawn)
+
+
+def test_other_model_fails_coverage():
+    simulated = [netlist.Device("xdut.xn", "sky130_fd_pr__nfet_01v8_lvt", ["a", "b", "0", "0"], {"w": "4"})]
+    drawn = [netlist.Device("xdut.xn", "sky130_fd_pr__nfet_01v8", ["a", "b", "0", "0"], {"w": "4"})]
+    with pytest.raises(ValueError, match="differ"):
+        stress.check_coverage(simulated, drawn)
+
+
+@pytest.mark.parametrize("simulated", [[], [netlist.Device("xdut.xd", "sky130_fd_pr__nfet_01v8", ["a", "a", "a", "a"], {"w": "4"})]],
+                         ids=["empty", "dummies only"])
+def test_empty_list_fails_coverage(simulated):
+    with pytest.raises(ValueError, match="no device"):
+        stress.check_coverage(simulated, devices())
+
+
+@pytest.mark.parametrize("parameters", [{}, {"w": "wide"}])
+def test_unreadable_width_fails(parameters):
+    with pytest.raises(ValueError):
+        netlist.Device("xdut.xn", "sky130_fd_pr__nfet_01v8", ["a", "b", "0", "0"], parameters).width_um()
+
+
+def test_schematic_widths_are_read():
+    found = {device.path: device.width_um() for device in devices()}
+    assert found == {"xdut.x1.xp": 1.0, "xdut.x1.xn": 0.5, "xdut.x2.xp": 1.0, "xdut.x2.xn": 0.5, "xdut.xswitch": 1.0}

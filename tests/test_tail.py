@@ -26,6 +26,12 @@ def test_extracted_core_with_swapped_finger():
     assert vectors == [f"@m.xdut.xcore.{name}.{INNER}[id]" for name in ("x0", "x2", "x3", "x6")]
 
 
+def test_flattened_extraction_names():
+    # xinput_net_tail is another net, not the tail.
+    vectors = tail_vectors(netlist("tail_extracted_flat.spice"), "xdut", 4)
+    assert vectors == [f"@m.xdut.xcore.{name}.{INNER}[id]" for name in ("x0", "x2", "x5", "x6")]
+
+
 def test_missing_tail_raises():
     text = netlist("tail_missing.spice")
     with pytest.raises(TailError, match="no tail finger"):
