@@ -35,6 +35,12 @@ command = "python3 benches/trimdac.py"
 cell = ["linebuf_core", "linebuf_input", "linebuf_output", "linebuf_trim"]
 minutes = 20
 
+[[bench]]
+name = "tail_ammeter"
+command = "python3 benches/tail_ammeter.py"
+cell = ["linebuf_core", "linebuf_input", "linebuf_output", "linebuf_trim"]
+minutes = 20
+
 [[spec]]
 name = "trim_step_mismatch"
 figure = "trimdac_mm.step_mv"
