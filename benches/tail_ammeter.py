@@ -38,7 +38,7 @@ def main():
         fingers = tail.total([point[key] for key in prints if key.startswith("finger")])
         print(f"fingers_{name}_ua = {fingers * 1e6:.4f}")
         print(f"ammeter_{name}_ua = {abs(point['ammeter']) * 1e6:.4f}")
-        print(f"difference_{name}_pct = {(fingers / abs(point['ammeter']) - 1) * 100:.4f}")
+        print(f"difference_{name}_ppm = {(fingers / abs(point['ammeter']) - 1) * 1e6:.3f}")
 
 
 if __name__ == "__main__":
