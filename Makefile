@@ -20,6 +20,7 @@ signoff:
 
 RECORDS := build/records
 RECORDS_CORNERS := tt,fast
+JOBS := 4
 
 define RECORDS_BENCHES
 
@@ -41,6 +42,18 @@ command = "python3 benches/tail_ammeter.py"
 cell = ["linebuf_core", "linebuf_input", "linebuf_output", "linebuf_trim"]
 minutes = 20
 
+[[bench]]
+name = "system_mm"
+command = "python3 benches/system.py"
+cell = ["linebuf_core", "linebuf_input", "linebuf_output", "linebuf_trim"]
+minutes = 30
+
+[[bench]]
+name = "stability_mm"
+command = "python3 benches/stability.py"
+cell = ["linebuf_core", "linebuf_input", "linebuf_output", "linebuf_trim"]
+minutes = 30
+
 [[spec]]
 name = "trim_step_mismatch"
 figure = "trimdac_mm.step_mv"
@@ -49,6 +62,39 @@ unit = "mV"
 samples = 8
 at = {temp = 27}
 about = "Largest adjacent trim step, fixed-seed mismatch, 27 C"
+
+[[spec]]
+name = "trim_range_mismatch"
+figure = "trimdac_mm.range_mv"
+min = 8
+unit = "mV"
+samples = 8
+at = {temp = 27}
+about = "Trim range, fixed-seed mismatch, 27 C"
+
+[[spec]]
+name = "iq_mismatch"
+figure = "system_mm.iq_ma"
+max = 0.6
+unit = "mA"
+samples = 8
+about = "Quiescent current, fixed-seed mismatch"
+
+[[spec]]
+name = "headroom_mismatch"
+figure = "system_mm.headroom_v"
+min = 1.3
+unit = "V"
+samples = 8
+about = "Vddx above Vdd, fixed-seed mismatch"
+
+[[spec]]
+name = "phase_margin_mismatch"
+figure = "stability_mm.phase_margin_deg_mid"
+min = 55
+unit = "deg"
+samples = 8
+about = "Phase margin with the input at mid-supply, fixed-seed mismatch"
 endef
 export RECORDS_BENCHES
 
@@ -89,7 +135,7 @@ export CROSSING_CORNERS
 
 CROSSINGS := cold,hot_low,hot_low_rc_high,cold_rc_low
 
-.PHONY: records-project powerup trimdac-mismatch
+.PHONY: records-project powerup mismatch crossings tail-ammeter
 
 records-project:
 	rm -rf $(RECORDS)/project
@@ -105,6 +151,18 @@ powerup: records-project
 	cd $(RECORDS)/project && signoff sim $(CONFIG) powerup --corner $(RECORDS_CORNERS) \
 		--at bias_delay=10e-6 -j 2 --out build/powerup_bias
 
-trimdac-mismatch: records-project
-	cd $(RECORDS)/project && signoff sim $(CONFIG) trimdac_mm --corner tt --samples 8 -j 2 \
-		--out build/trimdac_mismatch
+# trim step and range, quiescent current, Vddx headroom and the mid-supply phase margin over the eight
+# fixed-seed mismatch samples of the sign-off rows
+mismatch: records-project
+	cd $(RECORDS)/project && signoff sim $(CONFIG) trimdac_mm system_mm stability_mm --corner tt \
+		--samples 8 -j $(JOBS) --out build/mismatch
+
+# each block's shortest bench at the crossings
+crossings: records-project
+	cd $(RECORDS)/project && signoff sim $(CONFIG) pump input_op output_op trimdac stability tail system \
+		--corner $(CROSSINGS) -j $(JOBS) --out build/crossings
+
+# the tail bench's finger sum against an ammeter in the tail, on the schematic
+tail-ammeter: records-project
+	cd $(RECORDS)/project && signoff sim $(CONFIG) tail_ammeter --corner tt,slow,fast --schematic -j 3 \
+		--out build/tail_ammeter
