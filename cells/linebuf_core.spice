@@ -1,6 +1,7 @@
 * Line buffer core: charge pump, clock driver and input stage
 .include linebuf_clock.spice
 .include linebuf_pump.spice
+.include linebuf_input.spice
 
 .subckt linebuf_core vdd vss vddx inp inn clk ibias nbias fold_a fold_b iout_p iout_n
 xclock clk ph1 ph1b ph2 ph2b vdd vss linebuf_clock
