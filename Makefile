@@ -1,7 +1,7 @@
 CONFIG := signoff/linebuf.toml
 CORNER := tt
 
-.PHONY: test sim signoff stress-measures
+.PHONY: test sim signoff stress-measures layout
 
 # unit tests of the product's measurements and trim search
 test:
@@ -13,6 +13,22 @@ sim:
 
 signoff:
 	signoff run $(CONFIG)
+
+# Drawn layouts: layout/NAME.tcl writes build/layout/NAME.gds, and each GDS gets a picture
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
+LAYOUT_GDS := $(LAYOUT_SCRIPTS:layout/%.tcl=build/layout/%.gds)
+
+layout: $(LAYOUT_GDS) $(LAYOUT_GDS:.gds=.png)
+
+build/layout/%.gds: layout/%.tcl
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $<
+
+build/layout/%.png: build/layout/%.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
+
+# The core places the blocks' layouts, so they are drawn first.
+build/layout/linebuf_core.gds: $(filter-out build/layout/linebuf_core.gds,$(LAYOUT_GDS))
 
 # the system bench's device stress block, generated from the netlist
 stress-measures:

@@ -30,8 +30,8 @@ xtrim vdd vss nbias trim4 trim3 trim2 trim1 trim0 fold_a fold_b linebuf_trim
 .control
 set num_threads=1
 op
-let gm1_us = (@m.xin.xpaira0.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira1.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira2.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira3.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira4.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira5.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira6.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira7.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira8.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira9.msky130_fd_pr__pfet_g5v0d10v5[gm])*1e6
-let id1 = @m.xin.xpaira0.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira1.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira2.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira3.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira4.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira5.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira6.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira7.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira8.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira9.msky130_fd_pr__pfet_g5v0d10v5[id]
+let gm1_us = (@m.xin.xpaira0.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira1.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira2.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira3.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira4.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira5.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira6.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira7.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira8.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira9.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira10.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira11.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira12.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira13.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira14.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira15.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira16.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira17.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira18.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira19.msky130_fd_pr__pfet_g5v0d10v5[gm])*1e6
+let id1 = @m.xin.xpaira0.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira1.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira2.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira3.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira4.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira5.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira6.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira7.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira8.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira9.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira10.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira11.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira12.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira13.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira14.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira15.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira16.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira17.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira18.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira19.msky130_fd_pr__pfet_g5v0d10v5[id]
 let gm_over_id = gm1_us*1e-6/abs(id1)
 let pair_id_ua = abs(id1)*1e6
 let tail_ua = abs(@m.xin.xtail0.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xtail1.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xtail2.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xtail3.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
@@ -40,23 +40,24 @@ let pair_vds_margin_v = pair_vsd - abs(@m.xin.xpaira0.msky130_fd_pr__pfet_g5v0d1
 let tail_vsd = v(vddx) - v(xin.tail)
 let tail_vds_margin_v = tail_vsd - abs(@m.xin.xtail0.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let offset_mv = (v(out) - v(inp))*1e3
-print gm1_us gm_over_id pair_id_ua tail_ua pair_vsd pair_vds_margin_v tail_vsd tail_vds_margin_v offset_mv
+let fold_v = v(fold_a)
+print gm1_us gm_over_id pair_id_ua tail_ua pair_vsd pair_vds_margin_v tail_vsd tail_vds_margin_v offset_mv fold_v
 
 * the same operating point at the three temperatures
 option temp=-40
 op
-let gm1_us_m40 = (@m.xin.xpaira0.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira1.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira2.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira3.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira4.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira5.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira6.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira7.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira8.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira9.msky130_fd_pr__pfet_g5v0d10v5[gm])*1e6
-let gm_over_id_m40 = gm1_us_m40*1e-6/abs(@m.xin.xpaira0.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira1.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira2.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira3.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira4.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira5.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira6.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira7.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira8.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira9.msky130_fd_pr__pfet_g5v0d10v5[id])
+let gm1_us_m40 = (@m.xin.xpaira0.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira1.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira2.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira3.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira4.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira5.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira6.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira7.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira8.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira9.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira10.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira11.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira12.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira13.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira14.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira15.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira16.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira17.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira18.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira19.msky130_fd_pr__pfet_g5v0d10v5[gm])*1e6
+let gm_over_id_m40 = gm1_us_m40*1e-6/abs(@m.xin.xpaira0.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira1.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira2.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira3.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira4.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira5.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira6.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira7.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira8.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira9.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira10.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira11.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira12.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira13.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira14.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira15.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira16.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira17.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira18.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira19.msky130_fd_pr__pfet_g5v0d10v5[id])
 print gm1_us_m40 gm_over_id_m40
 option temp=27
 op
-let gm1_us_27 = (@m.xin.xpaira0.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira1.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira2.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira3.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira4.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira5.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira6.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira7.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira8.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira9.msky130_fd_pr__pfet_g5v0d10v5[gm])*1e6
-let gm_over_id_27 = gm1_us_27*1e-6/abs(@m.xin.xpaira0.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira1.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira2.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira3.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira4.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira5.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira6.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira7.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira8.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira9.msky130_fd_pr__pfet_g5v0d10v5[id])
+let gm1_us_27 = (@m.xin.xpaira0.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira1.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira2.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira3.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira4.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira5.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira6.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira7.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira8.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira9.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira10.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira11.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira12.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira13.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira14.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira15.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira16.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira17.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira18.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira19.msky130_fd_pr__pfet_g5v0d10v5[gm])*1e6
+let gm_over_id_27 = gm1_us_27*1e-6/abs(@m.xin.xpaira0.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira1.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira2.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira3.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira4.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira5.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira6.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira7.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira8.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira9.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira10.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira11.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira12.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira13.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira14.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira15.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira16.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira17.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira18.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira19.msky130_fd_pr__pfet_g5v0d10v5[id])
 print gm1_us_27 gm_over_id_27
 option temp=85
 op
-let gm1_us_85 = (@m.xin.xpaira0.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira1.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira2.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira3.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira4.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira5.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira6.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira7.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira8.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira9.msky130_fd_pr__pfet_g5v0d10v5[gm])*1e6
-let gm_over_id_85 = gm1_us_85*1e-6/abs(@m.xin.xpaira0.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira1.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira2.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira3.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira4.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira5.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira6.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira7.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira8.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira9.msky130_fd_pr__pfet_g5v0d10v5[id])
+let gm1_us_85 = (@m.xin.xpaira0.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira1.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira2.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira3.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira4.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira5.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira6.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira7.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira8.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira9.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira10.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira11.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira12.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira13.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira14.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira15.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira16.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira17.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira18.msky130_fd_pr__pfet_g5v0d10v5[gm]+@m.xin.xpaira19.msky130_fd_pr__pfet_g5v0d10v5[gm])*1e6
+let gm_over_id_85 = gm1_us_85*1e-6/abs(@m.xin.xpaira0.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira1.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira2.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira3.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira4.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira5.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira6.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira7.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira8.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira9.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira10.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira11.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira12.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira13.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira14.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira15.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira16.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira17.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira18.msky130_fd_pr__pfet_g5v0d10v5[id]+@m.xin.xpaira19.msky130_fd_pr__pfet_g5v0d10v5[id])
 print gm1_us_85 gm_over_id_85
 .endc
 .end

@@ -16,26 +16,46 @@ xtail2 tail ptail vddx vddx sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 ad=18 as=18 pd
 xtail3 tail ptail vddx vddx sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 ad=18 as=18 pd=61.2 ps=61.2  $ long L and weak inversion hold the current within 3 % down to 0.35 V
 
 * input pair
-xpaira0 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
-xpaira1 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
-xpaira2 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
-xpaira3 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
-xpaira4 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
-xpaira5 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
-xpaira6 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
-xpaira7 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
-xpaira8 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
-xpaira9 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
-xpairb0 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
-xpairb1 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
-xpairb2 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
-xpairb3 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
-xpairb4 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
-xpairb5 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
-xpairb6 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
-xpairb7 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
-xpairb8 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
-xpairb9 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ W/L 1000 over ten fingers, 1000 um2, weak inversion
+xpaira0 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpaira1 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpaira2 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpaira3 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpaira4 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpaira5 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpaira6 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpaira7 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpaira8 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpaira9 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpaira10 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpaira11 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpaira12 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpaira13 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpaira14 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpaira15 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpaira16 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpaira17 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpaira18 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpaira19 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpairb0 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpairb1 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpairb2 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpairb3 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpairb4 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpairb5 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpairb6 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpairb7 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpairb8 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpairb9 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpairb10 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpairb11 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpairb12 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpairb13 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpairb14 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpairb15 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpairb16 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpairb17 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpairb18 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
+xpairb19 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ W/L 1000 over twenty fingers, 1000 um2, weak inversion
 
 * sink and cascode references
 xfoldref pref nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.6 l=4 ad=2.16 as=2.16 pd=8.4 ps=8.4  $ 4.5 uA, long against the drain swing between corners
@@ -43,7 +63,16 @@ xprefdio pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 
 xpsink nsink pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 4.5 uA into the sink diode
 xpcasc ncasc pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 4.5 uA into the cascode bias stack
 xsinkdio nsink nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=6 as=6 pd=21.2 ps=21.2  $ one sink finger
-xcascres nrep vss vss sky130_fd_pr__res_high_po w=0.35 l=97  $ about 93 kOhm, 4.5 uA puts the folding nodes near 0.4 V
+* Drawn as eight segments of the fixed-width 0p35 model, which is what the layout extracts.
+* 8 x 11.28 um drops what the generic w = 0.35, l = 97 did at 4.5 uA.
+xcascres1 nrep nrep1 vss sky130_fd_pr__res_high_po_0p35 l=11.28  $ one of eight, 97 kOhm in all, 4.5 uA puts the folding nodes near 0.4 V
+xcascres2 nrep1 nrep2 vss sky130_fd_pr__res_high_po_0p35 l=11.28  $ one of eight, 97 kOhm in all, 4.5 uA puts the folding nodes near 0.4 V
+xcascres3 nrep2 nrep3 vss sky130_fd_pr__res_high_po_0p35 l=11.28  $ one of eight, 97 kOhm in all, 4.5 uA puts the folding nodes near 0.4 V
+xcascres4 nrep3 nrep4 vss sky130_fd_pr__res_high_po_0p35 l=11.28  $ one of eight, 97 kOhm in all, 4.5 uA puts the folding nodes near 0.4 V
+xcascres5 nrep4 nrep5 vss sky130_fd_pr__res_high_po_0p35 l=11.28  $ one of eight, 97 kOhm in all, 4.5 uA puts the folding nodes near 0.4 V
+xcascres6 nrep5 nrep6 vss sky130_fd_pr__res_high_po_0p35 l=11.28  $ one of eight, 97 kOhm in all, 4.5 uA puts the folding nodes near 0.4 V
+xcascres7 nrep6 nrep7 vss sky130_fd_pr__res_high_po_0p35 l=11.28  $ one of eight, 97 kOhm in all, 4.5 uA puts the folding nodes near 0.4 V
+xcascres8 nrep7 vss vss sky130_fd_pr__res_high_po_0p35 l=11.28  $ one of eight, 97 kOhm in all, 4.5 uA puts the folding nodes near 0.4 V
 xcascdio ncasc ncasc nrep vss sky130_fd_pr__nfet_g5v0d10v5 w=22.5 l=2 ad=13.5 as=13.5 pd=46.2 ps=46.2  $ the cascodes' density, so the folding nodes sit at the resistor's drop
 
 * folding sinks
