@@ -29,10 +29,14 @@ xtailref4d tstack4_3 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 
 * that the whole finger row keeps one Vsd as the input moves. The fingers' output conductance at -40 C
 * would otherwise cost about 2.3 % of tail current between mid-supply and vdd - 0.15 V.
 xtaildio tref ptail vddx vddx sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 ad=18 as=18 pd=61.2 ps=61.2  $ reference finger, matched to the tail
-xtailrep0 ptail inn tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ four pair fingers at the pair's current density, so its Vsg is the pair's
-xtailrep1 ptail inn tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ four pair fingers at the pair's current density, so its Vsg is the pair's
-xtailrep2 ptail inn tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ four pair fingers at the pair's current density, so its Vsg is the pair's
-xtailrep3 ptail inn tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2  $ four pair fingers at the pair's current density, so its Vsg is the pair's
+xtailrep0 ptail inn tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ eight pair fingers at the pair's current density, so its Vsg is the pair's
+xtailrep1 ptail inn tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ eight pair fingers at the pair's current density, so its Vsg is the pair's
+xtailrep2 ptail inn tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ eight pair fingers at the pair's current density, so its Vsg is the pair's
+xtailrep3 ptail inn tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ eight pair fingers at the pair's current density, so its Vsg is the pair's
+xtailrep4 ptail inn tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ eight pair fingers at the pair's current density, so its Vsg is the pair's
+xtailrep5 ptail inn tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ eight pair fingers at the pair's current density, so its Vsg is the pair's
+xtailrep6 ptail inn tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ eight pair fingers at the pair's current density, so its Vsg is the pair's
+xtailrep7 ptail inn tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ eight pair fingers at the pair's current density, so its Vsg is the pair's
 
 * tail
 xtail0 tail ptail vddx vddx sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 ad=18 as=18 pd=61.2 ps=61.2  $ five fingers of the reference, 21 uA

@@ -11,8 +11,17 @@ proc grid {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }
 
+# Everything is drawn 0.215 up and right of the coordinates below, because the implants and the
+# thick-oxide marker round the substrate ring reach that far past it, and the cell's corner
+# should be at the origin.
+set margin 0.215
+
+proc at {value} {
+    return [grid [expr {$value + $::margin}]]
+}
+
 proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    box values [at $x1] [at $y1] [at $x2] [at $y2]
     paint $layer
 }
 
@@ -35,11 +44,11 @@ proc via2 {x y} {
 
 # Every generated device is symmetric about its origin, so it is centred on (x, y).
 proc place {name device x y args} {
-    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    box values [at $x] [at $y] [at $x] [at $y]
     magic::gencell sky130::$device $name {*}$args
     select cell $name
     lassign [box values] x1 y1 x2 y2
-    move [grid [expr {$x - ($x1 + $x2) / 2.0}]]um [grid [expr {$y - ($y1 + $y2) / 2.0}]]um
+    move [grid [expr {[at $x] - ($x1 + $x2) / 2.0}]]um [grid [expr {[at $y] - ($y1 + $y2) / 2.0}]]um
     select clear
 }
 
@@ -120,23 +129,29 @@ set pfet5 sky130_fd_pr__pfet_g5v0d10v5
 set nfet5 sky130_fd_pr__nfet_g5v0d10v5
 set pfetlvt sky130_fd_pr__pfet_01v8_lvt
 
-# Input pair
+# Input pair and the tail's pair replica
 # Two rows, the second the complement of the first, so both sides share one centroid. Each
 # row is two halves of five two-finger units either side of a well tap, which keeps every
 # finger within the latch-up distance of a tap. A unit shares its drain between its fingers
-# and tail strips are shared between units. A single-finger dummy closes each end of a half.
+# and tail strips are shared between units. Each half ends in one two-finger unit of the
+# replica (source tref, drain ptail, gate inn), which sees the pair's surroundings. Dummies
+# close every piece of diffusion.
 
 set pair_w 50
 set pair_l 1
 set pattern {A B B A B A A B B A}
 set half_units [expr {[llength $pattern] / 2}]
 set half_nf [expr {2 * $half_units}]
-set half_width [expr {($half_nf * ($pair_l + 0.29) + 0.29) / 2.0}]
+set pitch_l [expr {$pair_l + 0.29}]
+set half_width [expr {$half_nf * $pitch_l + 0.29}]
+set replica_width [expr {2 * $pitch_l + 0.29}]
 set dummy_width [expr {$pair_l + 0.58}]
-set half_offset [expr {0.205 + 1.0 + $dummy_width + 0.5 + $half_width}]
-set dummy_offset [expr {$half_width + 0.5 + $dummy_width / 2.0}]
-set pair_x [expr {2.91 + 1.2 + $half_offset + $half_width + 0.5 + $dummy_width}]
-set pair_right [expr {$pair_x + $half_offset + $half_width + 0.5 + $dummy_width}]
+set half_pieces [list dummy $dummy_width pair $half_width dummy $dummy_width \
+    replica $replica_width dummy $dummy_width]
+set half_extent -0.5
+foreach {kind width} $half_pieces {set half_extent [expr {$half_extent + $width + 0.5}]}
+set pair_x [expr {2.91 + 1.2 + $half_extent + 1.205}]
+set pair_right [expr {$pair_x + 1.205 + $half_extent}]
 set pair_y1 29.6
 set pair_y2 [expr {$pair_y1 + $pair_w + 3.5}]
 
@@ -149,46 +164,67 @@ proc side {pattern unit row} {
 foreach row {0 1} yc [list $pair_y1 $pair_y2] {
     set top [expr {$yc + $pair_w / 2.0}]
     set ylo [expr {$yc - $pair_w / 2.0}]
-    set y_vddx [expr {$yc - 1.8}]
-    set y_tail [expr {$yc - 0.6}]
-    set y_fold_a [expr {$yc + 0.6}]
-    set y_fold_b [expr {$yc + 1.8}]
+    set pad [expr {$top + 0.205}]
+    set y_vddx [expr {$yc - 3.6}]
+    set y_tref [expr {$yc - 2.4}]
+    set y_fold_a [expr {$yc - 1.2}]
+    set y_tail $yc
+    set y_fold_b [expr {$yc + 1.2}]
+    set y_ptail [expr {$yc + 2.4}]
     set y_inp [expr {$top + 1.2}]
     set y_inn [expr {$top + 2.0}]
 
     foreach half {0 1} sign {-1 1} {
-        set xc [expr {$pair_x + $sign * $half_offset}]
-        place pair${row}_$half $pfet5 $xc $yc w $pair_w l $pair_l nf $half_nf guard 0
-        set first [expr {$half * $half_units}]
-        for {set k 0} {$k <= $half_nf} {incr k} {
-            set x [strip_x $xc $pair_l $half_nf $k]
-            if {$k % 2 == 0} {
-                strip $x $ylo $top tail $y_tail
-            } elseif {[side $pattern [expr {$first + $k / 2}] $row] eq "A"} {
-                strip $x $ylo $top fold_a $y_fold_a
-            } else {
-                strip $x $ylo $top fold_b $y_fold_b
+        set edge [expr {$pair_x + $sign * 1.205}]
+        set index 0
+        foreach {kind width} $half_pieces {
+            set xc [expr {$edge + $sign * $width / 2.0}]
+            set name pair${row}_${half}_$index
+            switch $kind {
+                dummy {
+                    place $name $pfet5 $xc $yc w $pair_w l $pair_l nf 1 guard 0
+                    dummy $xc $yc $pair_w $pair_l vddx $y_vddx
+                }
+                replica {
+                    place $name $pfet5 $xc $yc w $pair_w l $pair_l nf 2 guard 0
+                    strip [strip_x $xc $pair_l 2 0] $ylo $top tref $y_tref
+                    strip [strip_x $xc $pair_l 2 1] $ylo $top ptail $y_ptail
+                    strip [strip_x $xc $pair_l 2 2] $ylo $top tref $y_tref
+                    gate [gate_x $xc $pair_l 2 0] $pad inn $y_inn
+                    gate [gate_x $xc $pair_l 2 1] $pad inn $y_inn
+                }
+                pair {
+                    place $name $pfet5 $xc $yc w $pair_w l $pair_l nf $half_nf guard 0
+                    set first [expr {$half * $half_units}]
+                    for {set k 0} {$k <= $half_nf} {incr k} {
+                        set x [strip_x $xc $pair_l $half_nf $k]
+                        if {$k % 2 == 0} {
+                            strip $x $ylo $top tail $y_tail
+                        } elseif {[side $pattern [expr {$first + $k / 2}] $row] eq "A"} {
+                            strip $x $ylo $top fold_a $y_fold_a
+                        } else {
+                            strip $x $ylo $top fold_b $y_fold_b
+                        }
+                    }
+                    for {set j 0} {$j < $half_nf} {incr j} {
+                        set x [gate_x $xc $pair_l $half_nf $j]
+                        if {[side $pattern [expr {$first + $j / 2}] $row] eq "A"} {
+                            gate $x $pad inp $y_inp
+                        } else {
+                            gate $x $pad inn $y_inn
+                        }
+                    }
+                }
             }
-        }
-        for {set j 0} {$j < $half_nf} {incr j} {
-            set x [gate_x $xc $pair_l $half_nf $j]
-            if {[side $pattern [expr {$first + $j / 2}] $row] eq "A"} {
-                gate $x [expr {$top + 0.205}] inp $y_inp
-            } else {
-                gate $x [expr {$top + 0.205}] inn $y_inn
-            }
-        }
-        foreach end {0 1} dsign {-1 1} {
-            set xd [expr {$xc + $dsign * $dummy_offset}]
-            place pair${row}_${half}_dummy$end $pfet5 $xd $yc w $pair_w l $pair_l nf 1 guard 0
-            dummy $xd $yc $pair_w $pair_l vddx $y_vddx
+            set edge [expr {$edge + $sign * ($width + 0.5)}]
+            incr index
         }
     }
 }
 
 # Bus of metal3 trunks between the pair and the rest
 
-set bus_nets {inp inn vddx tail fold_a fold_b ptail nsink ncasc nrep pref nbias ibias vss vdd iout_p iout_n}
+set bus_nets {inp inn vddx fold_a tail fold_b tref ptail nsink ncasc nrep pref nbias ibias vss vdd iout_p iout_n}
 set bus_x0 [expr {$pair_right + 1.2 + 0.41 + 1.0}]
 set bus_pitch 0.8
 set trunk [dict create]
@@ -198,28 +234,21 @@ foreach net $bus_nets {
 set right_x0 [expr {$bus_x0 + $bus_pitch * [llength $bus_nets] + 1.0}]
 
 # Tail
-# One row: dummy, half the fingers, the diode, the other half, dummy, with well taps at the
-# left end and either side of the diode for the latch-up distance. Sources on the left. The
-# tail bench counts the fingers by their nets (vddx and tail), so every finger is one device.
+# One row of the fingers round the reference finger, dummies at the ends, and a well tap at
+# least every three devices for the latch-up distance. Sources on the left. The tail bench counts
+# the fingers by their nets (vddx and tail), so every finger is one device.
 
 set tail_w 30
 set tail_l 8
-set tail_fingers 4
-set taildio_w 30
-set taildio_l 8
+set reference_w 30
+set reference_l 8
 set tail_y 93.0
-
-set half [expr {$tail_fingers / 2}]
-set tail_row [list bar dummy]
-for {set i 0} {$i < $half} {incr i} {lappend tail_row tail}
-lappend tail_row bar diode bar
-for {set i $half} {$i < $tail_fingers} {incr i} {lappend tail_row tail}
-lappend tail_row dummy
+set tail_row {bar dummy tail tail bar tail reference bar tail tail dummy}
 
 set y_vddx [expr {$tail_y - 3.0}]
 set y_tail [expr {$tail_y - 1.0}]
-set y_ptail [expr {$tail_y + 1.0}]
-set y_gate [expr {$tail_y + max($tail_w, $taildio_w) / 2.0 + 1.2}]
+set y_tref [expr {$tail_y + 1.0}]
+set y_gate [expr {$tail_y + max($tail_w, $reference_w) / 2.0 + 1.2}]
 set x $right_x0
 set previous bar
 set finger 0
@@ -232,7 +261,7 @@ foreach kind $tail_row {
         set previous bar
         continue
     }
-    if {$kind eq "diode"} {set w $taildio_w; set l $taildio_l} else {set w $tail_w; set l $tail_l}
+    if {$kind eq "reference"} {set w $reference_w; set l $reference_l} else {set w $tail_w; set l $tail_l}
     set xc [expr {$x + ($l + 0.58) / 2.0}]
     set ylo [expr {$tail_y - $w / 2.0}]
     set yhi [expr {$tail_y + $w / 2.0}]
@@ -248,10 +277,10 @@ foreach kind $tail_row {
             gate $xc [expr {$yhi + 0.205}] ptail $y_gate
             incr finger
         }
-        diode {
+        reference {
             place xtaildio $pfet5 $xc $tail_y w $w l $l guard 0
             strip [strip_x $xc $l 1 0] $ylo $yhi vddx $y_vddx
-            strip [strip_x $xc $l 1 1] $ylo $yhi ptail $y_ptail
+            strip [strip_x $xc $l 1 1] $ylo $yhi tref $y_tref
             gate $xc [expr {$yhi + 0.205}] ptail $y_gate
         }
     }
@@ -259,7 +288,7 @@ foreach kind $tail_row {
     set x [expr {$tail_right + 0.5}]
     set previous $kind
 }
-set tail_bottom [expr {$tail_y - max($tail_w, $taildio_w) / 2.0 - 0.485}]
+set tail_bottom [expr {$tail_y - max($tail_w, $reference_w) / 2.0 - 0.485}]
 
 # Vddx well and its taps: rings round the pair's column and the tail's band, a bar down the
 # middle of the pair, and the tail row's bars
@@ -282,8 +311,8 @@ foreach x $tail_bars {
 }
 rect nwell $well_left $well_left [expr {$pair_ring_right + 0.91}] [expr {$ring_top + 0.91}]
 rect nwell $well_left [expr {$band_ring_bottom - 0.5}] [expr {$band_ring_right + 0.91}] [expr {$ring_top + 0.91}]
-on_line vddx [expr {$pair_y1 - 1.8}] [expr {$pair_ring_right + 0.205}]
-via1 [expr {$pair_ring_right + 0.205}] [expr {$pair_y1 - 1.8}]
+on_line vddx [expr {$pair_y1 - 3.6}] [expr {$pair_ring_right + 0.205}]
+via1 [expr {$pair_ring_right + 0.205}] [expr {$pair_y1 - 3.6}]
 on_line vddx [expr {$tail_y - 3.0}] [expr {$band_ring_right + 0.205}]
 via1 [expr {$band_ring_right + 0.205}] [expr {$tail_y - 3.0}]
 
@@ -401,27 +430,27 @@ rect metal3 [expr {$jumper_x - 0.2}] $y_ncasc [expr {$jumper_x + 0.2}] $y_casc_g
 # Strings of series devices in one diffusion, alternate strings reversed so that they share
 # their end strips (ptail, vss, ptail, ...).
 
-set tailref_w 2
-set tailref_l 2
-set tailref_strings 1
-set tailref_stack 1
+set string_w 2
+set string_l 2
+set strings 4
+set stack 4
 set tailref_y 30.0
 
-set nf [expr {$tailref_strings * $tailref_stack}]
-set xc [expr {$right_x0 + ($nf * ($tailref_l + 0.29) + 0.29) / 2.0}]
-set ylo [expr {$tailref_y - $tailref_w / 2.0}]
-set yhi [expr {$tailref_y + $tailref_w / 2.0}]
-place xtailref $nfet5 $xc $tailref_y w $tailref_w l $tailref_l nf $nf guard 0
+set nf [expr {$strings * $stack}]
+set xc [expr {$right_x0 + ($nf * ($string_l + 0.29) + 0.29) / 2.0}]
+set ylo [expr {$tailref_y - $string_w / 2.0}]
+set yhi [expr {$tailref_y + $string_w / 2.0}]
+place xtailref $nfet5 $xc $tailref_y w $string_w l $string_l nf $nf guard 0
 for {set k 0} {$k <= $nf} {incr k} {
-    set x [strip_x $xc $tailref_l $nf $k]
-    if {$k % (2 * $tailref_stack) == 0} {
+    set x [strip_x $xc $string_l $nf $k]
+    if {$k % (2 * $stack) == 0} {
         strip $x $ylo $yhi ptail [expr {$tailref_y - 3.3}]
-    } elseif {$k % $tailref_stack == 0} {
+    } elseif {$k % $stack == 0} {
         strip $x $ylo $yhi vss [expr {$tailref_y - 2.5}]
     }
 }
 for {set j 0} {$j < $nf} {incr j} {
-    gate [gate_x $xc $tailref_l $nf $j] [expr {$yhi + 0.205}] nbias [expr {$yhi + 1.1}]
+    gate [gate_x $xc $string_l $nf $j] [expr {$yhi + 0.205}] nbias [expr {$yhi + 1.1}]
 }
 
 # Bias diode, sink and cascode reference, and the bias pin's link
@@ -471,7 +500,7 @@ foreach x [list $first [expr {$first + 0.83 * ($res_segments - 1)}]] net {nrep v
 set lvt_w 16
 set lvt_l 4
 set lvt_y 14.7
-set lvt_well_x 84.0
+set lvt_well_x [expr {$res_x + 5.5}]
 set lvt_first [expr {$lvt_well_x + 0.3 + 0.41 + 1.0}]
 set ylo [expr {$lvt_y - $lvt_w / 2.0}]
 set yhi [expr {$lvt_y + $lvt_w / 2.0}]
@@ -521,7 +550,7 @@ set cell_right [expr {$band_ring_right + 0.41 + 0.5 + 1.5 + 0.41}]
 set cell_top [expr {$ring_top + 0.41 + 0.5 + 1.5 + 0.41}]
 tapring mvpsubdiff mvpsubdiffcont 0 0 $cell_right $cell_top
 
-# Ports, each on its trunk's metal3 at the top or the bottom edge
+# Ports, each on its trunk's metal3 at the top or the bottom edge of the cell
 
 set top_ports {inp inn vddx}
 set bottom_ports {ibias nbias fold_a fold_b iout_p iout_n vss vdd}
@@ -529,18 +558,17 @@ foreach net [concat $top_ports $bottom_ports] {
     set xt [dict get $trunk $net]
     set ys [dict get $trunk_ends $net]
     if {$net in $top_ports} {
-        set y1 [tcl::mathfunc::min {*}$ys]
-        set y2 $cell_top
-        set label_y1 [expr {$cell_top - 0.4}]
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+        set y2 [expr {$cell_top + $margin}]
+        set label_y1 [expr {$y2 - 0.4}]
     } else {
-        set y1 0
-        set y2 [tcl::mathfunc::max {*}$ys]
-        set label_y1 0
+        set y1 [expr {-$margin}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        set label_y1 $y1
     }
     dict set trunk_ends $net {}
-    rect metal3 [expr {$xt - 0.2}] [expr {$y1 - 0.2}] [expr {$xt + 0.2}] [expr {$y2 + 0.2}]
-    rect metal3 [expr {$xt - 0.2}] $label_y1 [expr {$xt + 0.2}] [expr {$label_y1 + 0.4}]
-    box values [grid [expr {$xt - 0.2}]] [grid $label_y1] [grid [expr {$xt + 0.2}]] [grid [expr {$label_y1 + 0.4}]]
+    rect metal3 [expr {$xt - 0.2}] $y1 [expr {$xt + 0.2}] $y2
+    box values [at [expr {$xt - 0.2}]] [at $label_y1] [at [expr {$xt + 0.2}]] [at [expr {$label_y1 + 0.4}]]
     label $net c metal3
     port make
 }
@@ -560,7 +588,7 @@ rect metal2 [expr {$xt - 0.185}] 0.205 [expr {$xt + 0.185}] 0.705
 
 # The tail bench finds the fingers by this net name
 set xt [dict get $trunk tail]
-box values [grid [expr {$xt - 0.2}]] [grid [expr {$pair_y2 - 0.8}]] [grid [expr {$xt + 0.2}]] [grid [expr {$pair_y2 - 0.4}]]
+box values [at [expr {$xt - 0.2}]] [at [expr {$pair_y2 - 0.6}]] [at [expr {$xt + 0.2}]] [at [expr {$pair_y2 - 0.2}]]
 label tail c metal3
 
 # Output
@@ -568,5 +596,5 @@ label tail c metal3
 select top cell
 file mkdir build/layout
 gds write build/layout/linebuf_input.gds
-puts "linebuf_input: [grid $cell_right] x [grid $cell_top] um"
+puts "linebuf_input: [grid [expr {$cell_right + 2 * $margin}]] x [grid [expr {$cell_top + 2 * $margin}]] um"
 quit -noprompt
