@@ -1,7 +1,7 @@
 CONFIG := signoff/linebuf.toml
 CORNER := tt
 
-.PHONY: test sim signoff stress-measures layout
+.PHONY: test sim signoff layout
 
 # unit tests of the product's measurements and trim search
 test:
@@ -30,10 +30,6 @@ build/layout/%.png: build/layout/%.gds layout/render.py
 # The core places the blocks' layouts, so they are drawn first.
 build/layout/linebuf_core.gds: $(filter-out build/layout/linebuf_core.gds,$(LAYOUT_GDS))
 
-# the system bench's device stress block, generated from the netlist
-stress-measures:
-	python3 -m linebuf.stress benches/system.spice > benches/system_stress.spice
-
 # Records outside CI: power-up cases and the trim DAC over mismatch, schematic runs
 # The benches they need are not in the sign-off configuration, so we run them in a copy of the
 # committed project with the entries below appended to the copy's configuration.
@@ -45,13 +41,19 @@ define RECORDS_BENCHES
 
 [[bench]]
 name = "powerup"
-deck = "benches/powerup.spice"
-post = "python3 -m linebuf.system_post"
+command = "python3 benches/powerup.py"
+cell = ["linebuf_core", "linebuf_input", "linebuf_output", "linebuf_trim"]
 minutes = 30
 
 [[bench]]
 name = "trimdac_mm"
 command = "python3 benches/trimdac.py"
+cell = ["linebuf_core", "linebuf_input", "linebuf_output", "linebuf_trim"]
+minutes = 20
+
+[[bench]]
+name = "tail_ammeter"
+command = "python3 benches/tail_ammeter.py"
 cell = ["linebuf_core", "linebuf_input", "linebuf_output", "linebuf_trim"]
 minutes = 20
 

@@ -134,7 +134,7 @@ set pfetlvt sky130_fd_pr__pfet_01v8_lvt
 # row is two halves of five two-finger units either side of a well tap, which keeps every
 # finger within the latch-up distance of a tap. A unit shares its drain between its fingers
 # and tail strips are shared between units. Each half ends in one two-finger unit of the
-# replica (source tref, drain ptail, gate inn), which sees the pair's surroundings. Dummies
+# replica (source tref, drain ptail, gate inp), which sees the pair's surroundings. Dummies
 # close every piece of diffusion.
 
 set pair_w 50
@@ -190,8 +190,8 @@ foreach row {0 1} yc [list $pair_y1 $pair_y2] {
                     strip [strip_x $xc $pair_l 2 0] $ylo $top tref $y_tref
                     strip [strip_x $xc $pair_l 2 1] $ylo $top ptail $y_ptail
                     strip [strip_x $xc $pair_l 2 2] $ylo $top tref $y_tref
-                    gate [gate_x $xc $pair_l 2 0] $pad inn $y_inn
-                    gate [gate_x $xc $pair_l 2 1] $pad inn $y_inn
+                    gate [gate_x $xc $pair_l 2 0] $pad inp $y_inp
+                    gate [gate_x $xc $pair_l 2 1] $pad inp $y_inp
                 }
                 pair {
                     place $name $pfet5 $xc $yc w $pair_w l $pair_l nf $half_nf guard 0
