@@ -127,3 +127,20 @@ and the follower's Vds sits 15 mV under the 0.21 to 0.26 V aim, inside the 0.15 
 5 V clock driver cost about 9 mV of it. The tail current still changes by only 2.3 % between mid-supply
 and 1.47 V input there, so the headroom holds, but a wider offset diode in the replica stack would buy
 back margin.
+
+Tail current falls near the top of the input range at slow
+-----------------------------------------------------------
+Case: at slow (ss, 1.62 V, -40 C) the tail current fell by 2.26 % between a mid-supply input and
+Vdd - 0.15 V (``tail`` bench), against the 3 % limit and the 2 % the drawn core needs as margin.
+
+Cause: the tail fingers' Vsd falls from 0.78 V to 0.27 V over that range, while the diode that sets their
+gate sits at 1.4 V. Between 0.8 V and 0.27 V a finger loses 2.2 to 2.5 % of its current at -40 C, and in a
+scratch sweep of one finger at ss, -40 C that loss barely moved with the device: W = 30 with L = 8 or 20
+and W = 60 to 200 with L = 8 to 20 all lost 2.1 to 2.5 %, and L = 16 at W = 30 or L = 2 lost about 5 %.
+More Vddx headroom does not help either, because the slope stays near 2 %/V above 0.3 V.
+
+Fix: the reference finger is no longer a diode. Its drain sits under a replica of four pair fingers whose
+gates are on ``inp``, so it sees the fingers' own Vsd at every input level, and the gate line is taken
+from the replica's drain. The tail bench now reads 0.06 % at slow, 0.002 % at tt and 0.48 % at fast. The
+replica's gates first sat on ``inn``, which put the injected test signal of the loop-gain bench into the
+tail and cost 1.2 degrees of phase margin at fast; on ``inp`` they cost none.
