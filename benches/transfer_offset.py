@@ -4,7 +4,6 @@ The trim current is fixed while gm1 follows the tail current across the input ra
 offset can bow the transfer even where the nominal part is straight.
 """
 
-import re
 import sys
 from pathlib import Path
 
@@ -15,22 +14,6 @@ from linebuf import harness, linearity, spectrum, trim  # noqa: E402
 # out of trim range and bowed by 117 uV, and 5 mV bowed by 79.7 uV.
 PAIR_OFFSET_V = 4e-3
 SWEEP_POINTS = 31
-
-
-def with_pair_offset(netlist_text, offset):
-    """Shift the gates of the inp-side pair fingers by `offset`, which stands for a threshold offset of that side."""
-
-    def shift(match):
-        body = match[2]
-        fingers = re.subn(r"(?im)^(x\S+\s+\S+\s+)inp(\s+\S+\s+\S+\s+sky130_fd_pr__pfet_g5v0d10v5\b)", r"\1inp_shifted\2", body)
-        if fingers[1] == 0:
-            raise ValueError("no pair finger has its gate on inp")
-        return match[1] + fingers[0] + f"voffset inp_shifted inp dc {offset}\n"
-
-    text, count = re.subn(r"(?ims)^(\.subckt\s+linebuf_input\b[^\n]*\n)(.*?)(?=^\.ends)", shift, netlist_text)
-    if count == 0:
-        raise ValueError("the netlist has no linebuf_input")
-    return text
 
 
 def deviation(levels, code, name, netlist_text=None):
@@ -56,7 +39,7 @@ def main():
     print(f"pair_offset_mv = {PAIR_OFFSET_V * 1e3:.1f}")
     worst = 0.0
     for sign, name in ((+1, "positive"), (-1, "negative")):
-        shifted = with_pair_offset(original, sign * PAIR_OFFSET_V)
+        shifted = harness.with_pair_offset(original, sign * PAIR_OFFSET_V)
         result = trim.search(lambda code: harness.offset(levels, code, f"{name}_search{code}", netlist_text=shifted))
         bow = deviation(levels, result.code, f"{name}_trimmed", shifted)
         print(f"trim_code_{name} = {result.code}")

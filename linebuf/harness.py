@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from linebuf import netlist, stress
+from linebuf import netlist, stress, tail
 
 ROOT = Path(__file__).resolve().parent.parent
 PUMP_TRANSIENT_US = 15
@@ -160,3 +160,29 @@ def whole_circuit(deck, name):
     parameters = [f".param {name}={os.environ[f'SIGNOFF_{name.upper()}']}" for name in declared if f"SIGNOFF_{name.upper()}" in os.environ]
     lines = [f'.include "{os.environ["SIGNOFF_NETLIST"]}"', f'.include "{body}"', *parameters, *stress.control_block(devices)]
     return run(name, "\n".join(lines)), devices
+
+
+def with_pair_offset(netlist_text, offset):
+    """Move the gates of the inp-side pair fingers onto a source `offset` above inp, which stands for a
+    threshold offset of that side. The fingers are found as the tail finder finds the tail: by their
+    nets (gate on inp, drain or source on the tail), so the schematic's input stage and an extracted
+    core serve alike, and the tail reference's replica, whose gates are on inp too, is left alone."""
+    lines, shifted, inside, total = [], False, False, 0
+    for line in netlist_text.split("\n"):
+        words = line.lower().split()
+        if words[:1] == [".subckt"]:
+            inside, shifted = True, False
+        elif words[:1] == [".ends"] and inside:
+            if shifted:
+                lines.append(f"voffset inp_shifted inp dc {offset}")
+            inside = False
+        elif inside and words and words[0][0] == "x":
+            plain = [word for word in words if "=" not in word]
+            if (len(plain) == 6 and plain[5] == tail.TAIL_MODEL and plain[2] == "inp"
+                    and (tail.named(plain[1], tail.TAIL_NET) or tail.named(plain[3], tail.TAIL_NET))):
+                line = re.sub(r"^(\s*\S+\s+\S+\s+)\S+", r"\1inp_shifted", line)
+                shifted, total = True, total + 1
+        lines.append(line)
+    if total == 0:
+        raise ValueError("no pair finger has its gate on inp and a terminal on the tail")
+    return "\n".join(lines)

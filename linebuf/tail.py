@@ -52,8 +52,9 @@ def parse(text):
         if words[0] == ".subckt":
             if current is not None:
                 raise TailError(f"subckt {words[1]} opens inside {current.name}")
+            # ngspice keeps a subcircuit's first definition, and signoff puts an extracted cell first.
             current = Subcircuit(words[1], [word for word in words[2:] if "=" not in word])
-            subcircuits[current.name] = current
+            subcircuits.setdefault(current.name, current)
         elif words[0] == ".ends":
             if current is None:
                 raise TailError(".ends without .subckt")

@@ -26,3 +26,40 @@ def test_held_without_the_net_fails(renamed):
 def test_held_without_a_core_fails():
     with pytest.raises(ValueError, match="no linebuf_core"):
         harness.held(".subckt linebuf a\n.ends\n", 3.4, 3.7)
+
+
+SCHEMATIC = """.subckt linebuf_input vddx inp inn tail fold_a fold_b ptail tref
+xpaira0 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1
+xpaira1 fold_a INP tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1
+xpairb0 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1
+xtailrep0 ptail inp tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1
+.ends
+"""
+
+EXTRACTED = """.subckt linebuf_core vddx inp inn fold_a fold_b
+X4 xinput_tail inp fold_a vddx sky130_fd_pr__pfet_g5v0d10v5 ad=7.25 w=50 l=1
+X5 fold_b inn xinput_tail vddx sky130_fd_pr__pfet_g5v0d10v5 ad=7.25 w=50 l=1
+X6 xinput_ptail inp xinput_tref vddx sky130_fd_pr__pfet_g5v0d10v5 ad=7.25 w=50 l=1
+.ends
+"""
+
+
+def test_pair_offset_moves_only_the_inp_fingers():
+    text = harness.with_pair_offset(SCHEMATIC, 0.004)
+    assert "xpaira0 fold_a inp_shifted tail" in text
+    assert "xpaira1 fold_a inp_shifted tail" in text
+    assert "xpairb0 fold_b inn tail" in text
+    assert "xtailrep0 ptail inp tref" in text
+    assert text.index("voffset inp_shifted inp dc 0.004") < text.index(".ends")
+
+
+def test_pair_offset_on_an_extracted_core():
+    text = harness.with_pair_offset(EXTRACTED, -0.004)
+    assert "X4 xinput_tail inp_shifted fold_a" in text
+    assert "X6 xinput_ptail inp xinput_tref" in text
+    assert "voffset inp_shifted inp dc -0.004" in text
+
+
+def test_pair_offset_without_a_pair_fails():
+    with pytest.raises(ValueError, match="no pair finger"):
+        harness.with_pair_offset(SCHEMATIC.replace(" tail ", " other "), 0.004)

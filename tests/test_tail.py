@@ -32,6 +32,13 @@ def test_flattened_extraction_names():
     assert vectors == [f"@m.xdut.xcore.{name}.{INNER}[id]" for name in ("x0", "x2", "x5", "x6")]
 
 
+def test_first_definition_wins():
+    # An extracted cell comes ahead of the schematic's copy, as ngspice reads it.
+    text = netlist("tail_extracted_flat.spice") + (CASES / "tail_schematic.spice").read_text()
+    vectors = tail_vectors(text, "xdut", 4)
+    assert vectors == [f"@m.xdut.xcore.{name}.{INNER}[id]" for name in ("x0", "x2", "x5", "x6")]
+
+
 def test_missing_tail_raises():
     text = netlist("tail_missing.spice")
     with pytest.raises(TailError, match="no tail finger"):
