@@ -1,7 +1,7 @@
 CONFIG := signoff/linebuf.toml
 CORNER := tt
 
-.PHONY: test sim signoff layout
+.PHONY: test sim signoff layout layout-picture
 
 # unit tests of the product's measurements and trim search
 test:
@@ -19,13 +19,17 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
 LAYOUT_GDS := $(LAYOUT_SCRIPTS:layout/%.tcl=build/layout/%.gds)
 
-layout: $(LAYOUT_GDS) $(LAYOUT_GDS:.gds=.png)
+layout: $(LAYOUT_GDS)
 
 build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $<
 
 build/layout/%.png: build/layout/%.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
+
+# the committed picture of the core
+layout-picture: build/layout/linebuf_core.png
+	cp $< doc/linebuf_core.png
 
 # The core places the blocks' layouts, so they are drawn first.
 build/layout/linebuf_core.gds: $(filter-out build/layout/linebuf_core.gds,$(LAYOUT_GDS))
