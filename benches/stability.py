@@ -1,37 +1,66 @@
-"""Loop gain of the follower with the doubler outputs held at a pump transient's levels."""
+"""Loop gain of the follower at three input levels, with the doubler outputs held at a pump transient's levels."""
 
 import sys
 
 sys.path.insert(0, str(__import__("pathlib").Path(__file__).resolve().parent.parent))
-from linebuf import harness  # noqa: E402
+from linebuf import harness, loop  # noqa: E402
 
 # The loop is broken at inn: a large inductor closes it at DC, a large capacitor injects the test signal.
-ANALYSIS = """
+BREAK = """
 lbreak out inn 1e6
 cinject inn probe 1
 vprobe probe 0 dc 0 ac 1
-.ac dec 40 10 1g
-.control
-run
-let loop = -v(out) / v(inn)
-let loop_db = db(loop)
-let loop_phase = 180 / pi * cph(loop)
-meas ac ugb_hz when loop_db=0 fall=1
-meas ac phase_at_ugb find loop_phase at=ugb_hz
-meas ac dc_gain_db find loop_db at=10
-print ugb_hz phase_at_ugb dc_gain_db
-quit
-.endc
 """
 
 
+def levels():
+    top = harness.vdd()
+    return {"low": 0.15, "mid": top / 2, "high": top - 0.15}
+
+
+# Each run starts from no plot, so an analysis that fails leaves no stale vector for the next line to read.
+def analysis(inputs):
+    lines = [BREAK, ".control", "set wr_vecnames"]
+    for name, volts in inputs.items():
+        lines += [
+            "destroy all",
+            f"alter vinput dc = {volts:.6f}",
+            "op",
+            "let level = v(out)",
+            f'echo "output_v_{name} = $&level"',
+            "destroy all",
+            "ac dec 40 1 1g",
+            "let loop = -v(out) / v(inn)",
+            f"wrdata loop_{name}.txt loop",
+        ]
+    lines += ["quit", ".endc"]
+    return "\n".join(lines)
+
+
 def main():
-    levels = harness.held_levels("AC analysis, the switching doublers left out,")
-    text = harness.run("loop", harness.held_body(levels, 16, ANALYSIS, loop="inn"))
-    ugb = harness.value(text, "ugb_hz")
-    print(f"ugb_mhz = {ugb / 1e6:.3f}")
-    print(f"phase_margin_deg = {180 + harness.value(text, 'phase_at_ugb'):.2f}")
-    print(f"dc_loop_gain_db = {harness.value(text, 'dc_gain_db'):.2f}")
+    held = harness.held_levels("AC analysis, the switching doublers left out,")
+    inputs = levels()
+    for name in inputs:
+        (harness.folder() / f"loop_{name}.txt").unlink(missing_ok=True)
+    text = harness.run("loop", harness.held_body(held, 16, analysis(inputs), loop="inn"))
+    for name, volts in inputs.items():
+        output = harness.value(text, f"output_v_{name}")
+        if abs(output - volts) > 0.01:
+            raise ValueError(f"output sits at {output:.4f} V for a {volts:.4f} V input: not the follower's operating point")
+
+    by_level = {name: loop.figures(*loop.read_sweep(harness.folder() / f"loop_{name}.txt")) for name in inputs}
+    for name, values in by_level.items():
+        print(f"input_v_{name} = {inputs[name]:.4f}")
+        print(f"phase_margin_deg_{name} = {values['phase_margin_deg']:.2f}")
+        print(f"ugb_mhz_{name} = {values['ugb_hz'] / 1e6:.3f}")
+        print(f"gain_margin_db_{name} = {values['gain_margin_db']:.2f}")
+        print(f"loop_gain_1khz_db_{name} = {values['audio_gain_db']:.2f}")
+        print(f"dc_loop_gain_db_{name} = {values['dc_gain_db']:.2f}")
+
+    worst = loop.worst(by_level)
+    print(f"phase_margin_deg = {worst['phase_margin_deg'][0]:.2f}")
+    print(f"ugb_mhz = {worst['ugb_hz'][0] / 1e6:.3f}")
+    print(f"gain_margin_db = {worst['gain_margin_db'][0]:.2f}")
 
 
 if __name__ == "__main__":
