@@ -127,3 +127,77 @@ and the follower's Vds sits 15 mV under the 0.21 to 0.26 V aim, inside the 0.15 
 5 V clock driver cost about 9 mV of it. The tail current still changes by only 2.3 % between mid-supply
 and 1.47 V input there, so the headroom holds, but a wider offset diode in the replica stack would buy
 back margin.
+
+Loop margins over the input range and the crossings
+---------------------------------------------------
+Case: with the loop broken at 0.15 V, mid-supply and Vdd - 0.15 V, the first output stage gave a UGB of
+4.82 MHz at fast and 4.29 MHz at ff, 1.62 V, 85 C with res and cap high (both at Vdd - 0.15 V), a phase
+margin of 49.5 deg at ss, 1.62 V, -40 C with res and cap low (mid-supply) and a gain margin of 7.8 dB at
+slow (Vdd - 0.15 V), against the targets of 5.5 MHz, 60 deg and 10 dB (``stability`` bench).
+
+Cause: gm1 is about 1.4 times higher at the cold crossings than at the hot ones, while the output stage
+was weakest where gm1 is highest. Its idle current fell from 72 uA at tt to 43 uA at slow, and at the top
+of the swing the output PMOS sits in triode, which takes 1.7 dB off the loop gain there.
+
+Fix: the entries below, in the order they were tried. The output stage that came out of them is the one
+in the schematic now.
+
+Mirror gate pole
+----------------
+Case: the cascoded mirror's two W = 120, L = 2 devices put about 3 pF on ``iout_n``, a pole near 10 MHz
+on the half of the signal that passes the mirror.
+
+Cause: the mirror was sized for a low Vdsat at a long length.
+
+Fix: W = 60, L = 1 at the same W/L. The phase margin rose by 5 to 6 deg at every corner and crossing, and
+the DC loop gain fell by about 3 dB.
+
+Compensation alone
+------------------
+Case: a search over the two Miller capacitors, the two nulling resistors and the idle current (with the
+first class-AB loops) ended at a phase margin of 56 deg, a gain margin of 8.6 dB and a UGB of 5.0 MHz as
+its worst figures over the seven corners and crossings and three levels.
+
+Cause: at ss, 1.62 V, -40 C the two translinear stacks left their current sources 0.11 and 0.26 V, so
+they carried 8.5 and 7.7 uA instead of 10 uA. The two loops were also sized for different idle currents
+(80 uA for eight PMOS fingers at the replica's density, 50 uA for five NMOS fingers), so the floating
+pair's split, and with it the idle current, moved with the corner. Raising the idle current with narrower replicas raised it most at fast and hot, where it
+pushed the output PMOS deeper into triode at the top of the swing.
+
+Fix: the stack sources and their reference run at a quarter of the density, the floating PMOS and its
+replica are three times wider, and both loops now ask for the same idle current at the same split of the
+floating pair. The idle current is 144 uA at slow, 212 uA at tt and 269 uA at fast.
+
+Wider output PMOS
+-----------------
+Case: 16 and 24 output PMOS fingers at an unchanged idle current raised the UGB at Vdd - 0.15 V only from
+0.79 to 0.82 and 0.84 of its mid-supply value at ff, 1.62 V, 85 C with res and cap high.
+
+Cause: the PMOS gate grew to about 3.5 to 5 pF (estimated from the gate area) behind the 6.5 kOhm
+nulling resistor, a pole near 5 to 7 MHz that cancels that side's zero. The lower Vsg also put the
+mirror's output cascode in triode at fast and hot.
+
+Fix: the PMOS side's nulling resistor is 2.5 kOhm and the NMOS side's 9.9 kOhm, so the zero comes from the
+side with the small gate. The PMOS has 23 fingers of W = 40, L = 1.
+
+Short output PMOS
+-----------------
+Case: output PMOS fingers of W = 20, L = 0.5 (a quarter of the gate area at the same W/L) gave a DC loop
+gain of only 57 to 60 dB at Vdd - 0.15 V at fast and at ff, 1.62 V, 85 C, and no better than 67 dB after
+the compensation was searched again.
+
+Cause: the Vsg of the wide low-threshold PMOS fell to 0.25 V at fast, which put the mirror's output
+cascode in triode. Drain-induced barrier lowering also raised the idle current to 172 uA at tt against
+117 uA asked.
+
+Fix: none. The output PMOS stays at L = 1.
+
+Capacitors across the nulling resistors
+---------------------------------------
+Case: 0.3 and 0.6 pF MIM capacitors across each nulling resistor lowered the gain margin at slow from
+8.6 to 6.4 and 5.8 dB.
+
+Cause: they bypass the resistors at high frequency. The UGB rose by 6 to 10 %, but the poles above it
+stayed, so the loop gain was higher where the phase reached -180 deg.
+
+Fix: none. They were dropped.

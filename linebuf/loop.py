@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from linebuf.spectrum import looks_numeric
+
 MIN_POINTS = 10
 
 
@@ -32,7 +34,7 @@ def read_sweep(path):
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
-        if not fields or (number == 1 and not numeric(fields[0])):
+        if not fields or (number == 1 and not looks_numeric(fields[0])):
             continue
         if len(fields) != 3:
             raise ValueError(f"{path}:{number}: {len(fields)} fields, expected 3")
@@ -44,14 +46,6 @@ def read_sweep(path):
         raise ValueError(f"{path}: no data rows")
     table = np.array(rows)
     return sweep(table[:, 0], table[:, 1] + 1j * table[:, 2])
-
-
-def numeric(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
 
 
 def decibels(gain):
