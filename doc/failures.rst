@@ -201,3 +201,22 @@ Cause: they bypass the resistors at high frequency. The UGB rose by 6 to 10 %, b
 stayed, so the loop gain was higher where the phase reached -180 deg.
 
 Fix: none. They were dropped.
+
+Loop margins still short at two crossings
+-----------------------------------------
+Case: the output stage now in the schematic gives a worst phase margin of 59.3 deg (ss, 1.62 V, -40 C,
+res and cap low, input at Vdd - 0.15 V), a lowest UGB of 5.36 MHz (ff, 1.62 V, 85 C, res and cap high,
+Vdd - 0.15 V) and a worst gain margin of 10.0 dB (slow, 0.15 V), against targets of 60 deg, 5.5 MHz and
+10 dB. At tt, slow and fast the phase margin is at least 67.2 deg and the UGB at least 6.06 MHz, and the
+specification's 55 deg and 5 MHz hold at every corner, crossing and level.
+
+Cause: the folded cascode's output current already lags the input by about 26 deg at 8.9 MHz at the cold
+crossing and by 18 to 22 deg at 5.4 MHz at the hot one (measured at the cascode drains). This pole sits in
+the input stage and scales with its temperature like gm1, which is 1.31 times higher at the cold crossing
+(120 against 92 uS a side at Vdd - 0.15 V). The output stage has to leave the cold crossing's UGB near
+9 MHz to keep 5.4 MHz at the hot one, and there only about 4 deg remain beyond 60 deg for the output
+pole, the mirror and the PMOS gate. Every point that the searches above found with an idle supply current
+under 0.40 mA traded one of the three figures against the others at about this level.
+
+Fix: none in the output stage. Closing the last 0.7 deg and 0.14 MHz needs the input stage's folding pole
+higher (more cascode current or less capacitance on the folding nodes), which this block cannot change.
