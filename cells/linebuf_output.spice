@@ -11,7 +11,7 @@ xbiascasr pcascx pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.
 xbiascasc pcasc pcasc pcascx vdd sky130_fd_pr__pfet_01v8_lvt w=44 l=1 ad=12.76 as=12.76 pd=88.58 ps=88.58  $ cascode replica at the cascodes' density
 
 * mirror
-xmirin mira iout_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.40 as=17.40 pd=120.58 ps=120.58  $ 8 uA, W/L 60 for a low Vdsat, L = 1 keeps its gate pole near 40 MHz
+xmirin mira iout_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.40 as=17.40 pd=120.58 ps=120.58  $ 8 uA, W/L 60 for a low Vdsat, L = 1 puts its gate pole near 40 MHz (hand estimate)
 xmirincas iout_n pcasc mira vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.40 as=46.40 pd=320.58 ps=320.58  $ input cascode
 xmirout mirb iout_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.40 as=17.40 pd=120.58 ps=120.58  $ matched to the input side
 xmiroutcas gatep pcasc mirb vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.40 as=46.40 pd=320.58 ps=320.58  $ output cascode
@@ -61,8 +61,8 @@ xoutp21 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60
 xoutp22 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60 pd=80.58 ps=80.58  $ W/L 920 in all, Vdsat 0.08 to 0.14 V at Vdd - 0.15 V, L = 1 keeps DIBL out of the class-AB loop
 
 * Miller compensation
-xzeron iout_p millern sky130_fd_pr__res_generic_po w=1 l=205.6  $ 9.9 kOhm, left-half-plane zero near 8 MHz
-xzerop gatep millerp sky130_fd_pr__res_generic_po w=1 l=52.3  $ 2.5 kOhm, small against the 4 pF output PMOS gate
+xzeron iout_p millern sky130_fd_pr__res_generic_po w=1 l=205.6  $ 9.9 kOhm, left-half-plane zero near 9 MHz
+xzerop gatep millerp sky130_fd_pr__res_generic_po w=1 l=52.3  $ 2.5 kOhm, small against the output PMOS gate of about 5 pF
 xmillern millern out sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58  $ 1.9 pF
 xmillerp millerp out sky130_fd_pr__cap_mim_m3_1 w=33.76 l=33.76  $ 2.3 pF
 
