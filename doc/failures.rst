@@ -117,7 +117,9 @@ Cause: the low-threshold output PMOS has only about 0.3 V of source-gate voltage
 the cascoded PMOS mirror above it.
 
 Fix: none yet. The specification's own row, the deviation, holds with room at fast (9 uV against 80), so
-this is a budget miss that the model will have to carry for THD.
+this is a budget miss that the model will have to carry for THD. With the output stage of the loop-margin entries below,
+the ``stability`` bench gives 88.2 dB at mid-supply, 76.4 dB at 0.15 V and 72.7 dB at Vdd - 0.15 V at
+fast.
 
 Slow corner headroom
 --------------------
