@@ -117,7 +117,9 @@ Cause: the low-threshold output PMOS has only about 0.3 V of source-gate voltage
 the cascoded PMOS mirror above it.
 
 Fix: none yet. The specification's own row, the deviation, holds with room at fast (9 uV against 80), so
-this is a budget miss that the model will have to carry for THD.
+this is a budget miss that the model will have to carry for THD. With the output stage of the loop-margin entries below,
+the ``stability`` bench gives 88.2 dB at mid-supply, 76.4 dB at 0.15 V and 72.7 dB at Vdd - 0.15 V at
+fast.
 
 Slow corner headroom
 --------------------
@@ -128,6 +130,98 @@ and the follower's Vds sits 15 mV under the 0.21 to 0.26 V aim, inside the 0.15 
 and 1.47 V input there, so the headroom holds, but a wider offset diode in the replica stack would buy
 back margin.
 
+Loop margins over the input range and the crossings
+---------------------------------------------------
+Case: with the loop broken at 0.15 V, mid-supply and Vdd - 0.15 V, the first output stage gave a UGB of
+4.82 MHz at fast and 4.29 MHz at ff, 1.62 V, 85 C with res and cap high (both at Vdd - 0.15 V), a phase
+margin of 49.5 deg at ss, 1.62 V, -40 C with res and cap low (mid-supply) and a gain margin of 7.8 dB at
+slow (Vdd - 0.15 V), against the targets of 5.5 MHz, 60 deg and 10 dB (``stability`` bench).
+
+Cause: gm1 is about 1.4 times higher at the cold crossings than at the hot ones, while the output stage
+was weakest where gm1 is highest. Its idle current fell from 72 uA at tt to 43 uA at slow, and at the top
+of the swing the output PMOS sits in triode, which takes 1.7 dB off the loop gain there.
+
+Fix: the entries below, in the order they were tried. The output stage that came out of them is the one
+in the schematic now.
+
+Mirror gate pole
+----------------
+Case: the cascoded mirror's two W = 120, L = 2 devices put about 3 pF on ``iout_n``, a pole near 10 MHz
+on the half of the signal that passes the mirror.
+
+Cause: the mirror was sized for a low Vdsat at a long length.
+
+Fix: W = 60, L = 1 at the same W/L. The phase margin rose by 5 to 6 deg at every corner and crossing, and
+the DC loop gain fell by about 3 dB.
+
+Compensation alone
+------------------
+Case: a search over the two Miller capacitors, the two nulling resistors and the idle current (with the
+first class-AB loops) ended at a phase margin of 56 deg, a gain margin of 8.6 dB and a UGB of 5.0 MHz as
+its worst figures over the seven corners and crossings and three levels.
+
+Cause: at ss, 1.62 V, -40 C the two translinear stacks left their current sources 0.11 and 0.26 V, so
+they carried 8.5 and 7.7 uA instead of 10 uA. The two loops were also sized for different idle currents
+(80 uA for eight PMOS fingers at the replica's density, 50 uA for five NMOS fingers), so the floating
+pair's split, and with it the idle current, moved with the corner. Raising the idle current with narrower replicas raised it most at fast and hot, where it
+pushed the output PMOS deeper into triode at the top of the swing.
+
+Fix: the stack sources and their reference run at a quarter of the density, the floating PMOS and its
+replica are three times wider, and both loops now ask for the same idle current at the same split of the
+floating pair. The idle current is 144 uA at slow, 212 uA at tt and 269 uA at fast.
+
+Wider output PMOS
+-----------------
+Case: 16 and 24 output PMOS fingers at an unchanged idle current raised the UGB at Vdd - 0.15 V only from
+0.79 to 0.82 and 0.84 of its mid-supply value at ff, 1.62 V, 85 C with res and cap high.
+
+Cause: the PMOS gate grew to about 3.5 to 5 pF (estimated from the gate area) behind the 6.5 kOhm
+nulling resistor, a pole near 5 to 7 MHz that cancels that side's zero. The lower Vsg also put the
+mirror's output cascode in triode at fast and hot.
+
+Fix: the PMOS side's nulling resistor is 2.5 kOhm and the NMOS side's 9.9 kOhm, so the zero comes from the
+side with the small gate. The PMOS has 23 fingers of W = 40, L = 1.
+
+Short output PMOS
+-----------------
+Case: output PMOS fingers of W = 20, L = 0.5 (a quarter of the gate area at the same W/L) gave a DC loop
+gain of only 57 to 60 dB at Vdd - 0.15 V at fast and at ff, 1.62 V, 85 C, and no better than 67 dB after
+the compensation was searched again.
+
+Cause: the Vsg of the wide low-threshold PMOS fell to 0.25 V at fast, which put the mirror's output
+cascode in triode. Drain-induced barrier lowering also raised the idle current to 172 uA at tt against
+117 uA asked.
+
+Fix: none. The output PMOS stays at L = 1.
+
+Capacitors across the nulling resistors
+---------------------------------------
+Case: 0.3 and 0.6 pF MIM capacitors across each nulling resistor lowered the gain margin at slow from
+8.6 to 6.4 and 5.8 dB.
+
+Cause: they bypass the resistors at high frequency. The UGB rose by 6 to 10 %, but the poles above it
+stayed, so the loop gain was higher where the phase reached -180 deg.
+
+Fix: none. They were dropped.
+
+Loop margins still short at two crossings
+-----------------------------------------
+Case: the output stage now in the schematic gives a worst phase margin of 59.3 deg (ss, 1.62 V, -40 C,
+res and cap low, input at Vdd - 0.15 V), a lowest UGB of 5.36 MHz (ff, 1.62 V, 85 C, res and cap high,
+Vdd - 0.15 V) and a worst gain margin of 10.0 dB (slow, 0.15 V), against targets of 60 deg, 5.5 MHz and
+10 dB. At tt, slow and fast the phase margin is at least 67.2 deg and the UGB at least 6.06 MHz, and the
+specification's 55 deg and 5 MHz hold at every corner, crossing and level.
+
+Cause: the folded cascode's output current already lags the input by about 26 deg at 8.9 MHz at the cold
+crossing and by 18 to 22 deg at 5.4 MHz at the hot one (measured at the cascode drains). This pole sits in
+the input stage and scales with its temperature like gm1, which is 1.31 times higher at the cold crossing
+(120 against 92 uS a side at Vdd - 0.15 V). The output stage has to leave the cold crossing's UGB near
+9 MHz to keep 5.4 MHz at the hot one, and there only about 4 deg remain beyond 60 deg for the output
+pole, the mirror and the PMOS gate. Every point that the searches above found with an idle supply current
+under 0.40 mA traded one of the three figures against the others at about this level.
+
+Fix: none in the output stage. Closing the last 0.7 deg and 0.14 MHz needs the input stage's folding pole
+higher (more cascode current or less capacitance on the folding nodes), which this block cannot change.
 Tail current falls near the top of the input range at slow
 -----------------------------------------------------------
 Case: at slow (ss, 1.62 V, -40 C) the tail current fell by 2.26 % between a mid-supply input and
