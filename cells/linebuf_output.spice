@@ -61,10 +61,10 @@ xoutp21 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60
 xoutp22 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60 pd=80.58 ps=80.58  $ W/L 920 in all, Vdsat 0.08 to 0.14 V at Vdd - 0.15 V, L = 1 keeps DIBL out of the class-AB loop
 
 * Miller compensation
-xzeron iout_p millern sky130_fd_pr__res_generic_po w=1 l=205.6  $ 9.9 kOhm, left-half-plane zero near 9 MHz
+xzeron iout_p millern sky130_fd_pr__res_generic_po w=1 l=196.2  $ 9.45 kOhm, left-half-plane zero near 9 MHz
 xzerop gatep millerp sky130_fd_pr__res_generic_po w=1 l=52.3  $ 2.5 kOhm, small against the output PMOS gate of about 5 pF
-xmillern millern out sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58  $ 1.9 pF
-xmillerp millerp out sky130_fd_pr__cap_mim_m3_1 w=33.76 l=33.76  $ 2.3 pF
+xmillern millern out sky130_fd_pr__cap_mim_m3_1 w=31.34 l=31.34  $ 2.0 pF, sized with xmillerp for the 21 uA tail's gm1
+xmillerp millerp out sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6  $ 2.4 pF
 
 * wire loads
 xwire_iout_p iout_p vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5  $ 27 fF: wire load estimate, the route from the core

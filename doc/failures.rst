@@ -222,6 +222,16 @@ under 0.40 mA traded one of the three figures against the others at about this l
 
 Fix: none in the output stage. Closing the last 0.7 deg and 0.14 MHz needs the input stage's folding pole
 higher (more cascode current or less capacitance on the folding nodes), which this block cannot change.
+
+With the 21 uA tail and its pair replica on ``inp`` (gm1 about 5 % higher), the same output stage read
+58.2 deg at the cold crossing with res and cap low and 9.73 dB at slow, 0.15 V. The Miller capacitors
+were then raised by 5 % (2.0 and 2.4 pF), and a sweep of the NMOS side's nulling resistor at slow and the
+two res-and-cap crossings gave 59.8 deg, 5.46 MHz and 10.45 dB at 9.0 kOhm and 61.0 deg, 5.66 MHz and
+9.09 dB at 10.8 kOhm. At 9.45 kOhm the worst figures over tt, slow, fast and the four crossings are
+60.1 deg (cold crossing, res and cap low, Vdd - 0.15 V), 5.51 MHz (hot crossing, res and cap high,
+Vdd - 0.15 V) and 10.1 dB (slow, 0.15 V), so the three targets hold, each by a small margin
+(``stability`` runs in the records copy).
+
 Tail current falls near the top of the input range at slow
 -----------------------------------------------------------
 Case: at slow (ss, 1.62 V, -40 C) the tail current fell by 2.26 % between a mid-supply input and
