@@ -46,15 +46,16 @@ xd1b_p back1 p1_d1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.5 as=1.5 
 xd1b_n back1 p1_d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4
 * 1.5/0.5: as xd1b_p
 
-* phase 1 drivers, 15 pF plates
+* phase 1 drivers, 29 pF plates
 xp1_pre_p p1_pre back1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
 * 5/0.5: taper of six into the plate driver
 xp1_pre_n p1_pre back1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=1.25 as=1.25 pd=6 ps=6
 * 2.5/0.5: taper of six
-xp1_out_p ph1 p1_pre vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 nf=6 ad=7.5 as=10 pd=33 ps=44
-* 30/0.5: edges near 0.5 ns at fast and 1 ns at slow, wider costs more gate charge than it saves
-xp1_out_n ph1 p1_pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=3 ad=5 as=5 pd=22 ps=22
-* 15/0.5: matches the pull-up
+xp1_out_p ph1 p1_pre vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=12 ad=15 as=17.5 pd=66 ps=77
+* 60/0.5: holds the plate within 20 mV of vdd while it feeds vx. Three times as wide, with a
+* faster predriver, gained nothing because ph1 and ph1b then overlap more.
+xp1_out_n ph1 p1_pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=6 ad=7.5 as=10 pd=33 ps=44
+* 30/0.5: matches the pull-up
 * The pass gate stands in for the second delay inverter of the ph1 path, so that ph1b
 * rises as ph1 falls. A lead of ph1b couples through the switch gates onto the ph1 plate
 * and lifts it over vdd.
@@ -66,10 +67,10 @@ xp1b_pre_p p1b_pre p1_match vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=2.
 * 5/0.5: as xp1_pre_p
 xp1b_pre_n p1b_pre p1_match vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=1.25 as=1.25 pd=6 ps=6
 * 2.5/0.5: as xp1_pre_n
-xp1b_out_p ph1b p1b_pre vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 nf=6 ad=7.5 as=10 pd=33 ps=44
-* 30/0.5: as xp1_out_p
-xp1b_out_n ph1b p1b_pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=3 ad=5 as=5 pd=22 ps=22
-* 15/0.5: as xp1_out_n
+xp1b_out_p ph1b p1b_pre vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=12 ad=15 as=17.5 pd=66 ps=77
+* 60/0.5: as xp1_out_p
+xp1b_out_n ph1b p1b_pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=6 ad=7.5 as=10 pd=33 ps=44
+* 30/0.5: as xp1_out_n
 
 * phase 2 delay
 xd2a_p p2_d1 phase2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4

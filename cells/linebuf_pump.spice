@@ -4,25 +4,26 @@
 
 * drain doubler, vdd to vx
 xdrain_n1 fly_a fly_b vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=10 as=10 pd=22 ps=22
-* 20/0.5: charges 15 pF within the half period at 1.62 V of drive
+* 20/0.5: charges 29 pF within the half period at 1.62 V of drive. Twice as wide lost 4 to 10 mV of vx
+* to reverse current at the clock edges.
 xdrain_n2 fly_b fly_a vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=10 as=10 pd=22 ps=22
 * 20/0.5: mirror of xdrain_n1
 xdrain_p1 fly_a fly_b vx vx sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=20 as=20 pd=44 ps=44
-* 40/0.5: about 1 kOhm at |Vgs| = Vdd, slow, cold, so it adds little to 1/(2 f C)
+* 40/0.5: about 1 kOhm at |Vgs| = Vdd, slow, cold
 xdrain_p2 fly_b fly_a vx vx sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=20 as=20 pd=44 ps=44
 * 40/0.5: mirror of xdrain_p1
-xdrain_fly_a fly_a ph1 sky130_fd_pr__cap_mim_m3_1 w=86.45 l=86.45
-* 15 pF: 1/(2 f C) = 3.3 kOhm, about 80 mV lost at 25 uA
-xdrain_fly_b fly_b ph1b sky130_fd_pr__cap_mim_m3_1 w=86.45 l=86.45
-* 15 pF: mirror of xdrain_fly_a
+xdrain_fly_a fly_a ph1 sky130_fd_pr__cap_mim_m3_1 w=120.45 l=120.45
+* 29.1 pF, sixteen 30 um units: 1/(2 f C) = 1.7 kOhm, about 50 mV lost at 29 uA
+xdrain_fly_b fly_b ph1b sky130_fd_pr__cap_mim_m3_1 w=120.45 l=120.45
+* 29.1 pF: mirror of xdrain_fly_a
 xdrain_out vx vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
-* 20 pF: about 60 mV pp on vx at 25 uA before the follower divides it
+* 20 pF, eleven 30 um units: about 60 mV pp on vx at 25 uA before the follower divides it
 
 * follower, vx to vddx
 xfollower vx vg vddx vss sky130_fd_pr__nfet_05v0_nvt w=2000 l=1 nf=20 ad=1000 as=1100 pd=2020 ps=2040
 * 2000/1 in 100 um fingers (the widest bin): 12.5 nA per square keeps it in weak inversion at 25 uA
-xvddx_cap vddx vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-* 4 pF: takes the load edges
+xvddx_cap vddx vss sky130_fd_pr__cap_mim_m3_1 w=60.15 l=60.15
+* 7.3 pF, four 30 um units: takes the load edges and the vg steps, 1.65 mV pp ripple at cold against 2.5
 
 * replica stack, vdd + Vgs of the follower + one offset diode
 xmirror_ref pref nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.25 as=0.25 pd=2 ps=2
@@ -31,8 +32,9 @@ xmirror_pd pref pref vx vx sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd
 * 1/4: long so that the copy holds at low Vds
 xmirror_pc shift pref vx vx sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 * 1/4: 1.25 uA into the stack
-xshift shift shift replica vss sky130_fd_pr__nfet_05v0_nvt w=700 l=1 nf=7 ad=350 as=400 pd=714 ps=728
-* 700/1: 1.8 nA per square, 1/70 of the rail follower's density, sets the offset VT of about 0.12 V
+xshift shift shift replica vss sky130_fd_pr__nfet_05v0_nvt w=80 l=1 nf=1 ad=40 as=40 pd=161 ps=161
+* 80/1: 16 nA per square, 1/8 of the rail follower's density, for an offset VT of 0.05 to 0.07 V.
+* The offset is PTAT, so a small density ratio also keeps the headroom at hot and at cold within 12 mV.
 xreplica replica replica vdd vss sky130_fd_pr__nfet_05v0_nvt w=100 l=1 nf=1 ad=50 as=50 pd=201 ps=201
 * 100/1: the follower's 12.5 nA per square, source on vdd
 xreplica_wire replica vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
@@ -57,8 +59,8 @@ xgate_fly_a gfly_a ph2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * 1 pF flying
 xgate_fly_b gfly_b ph2b sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * 1 pF: mirror of xgate_fly_a
-xgate_out vg vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
-* 10 pF: keeps the follower's Cgd from coupling vx ripple onto vg
+xgate_out vg vss sky130_fd_pr__cap_mim_m3_1 w=79.62 l=79.62
+* 12.7 pF, seven 30 um units: keeps the follower's Cgd from coupling vx ripple onto vg
 
 * start-up precharge
 xprecharge_x vdd vdd vx vss sky130_fd_pr__nfet_05v0_nvt w=10 l=1 nf=1 ad=5 as=5 pd=21 ps=21
@@ -73,10 +75,10 @@ xprecharge_gb vdd vdd gfly_b vss sky130_fd_pr__nfet_05v0_nvt w=1 l=1 nf=1 ad=0.5
 * 1/1: as xprecharge_ga
 
 * bottom plates and wires
-xplate_a ph1 vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
-* 0.12 pF: metal3 plate of a 15 pF capacitor to substrate, area and fringe
-xplate_b ph1b vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
-* 0.12 pF: as xplate_a
+xplate_a ph1 vss sky130_fd_pr__cap_mim_m3_1 w=10.55 l=10.55
+* 0.23 pF: metal3 plate of a 29 pF capacitor to substrate, area and fringe
+xplate_b ph1b vss sky130_fd_pr__cap_mim_m3_1 w=10.55 l=10.55
+* 0.23 pF: as xplate_a
 xplate_ga ph2 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 * 14 fF: metal3 plate of a 1 pF capacitor
 xplate_gb ph2b vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
