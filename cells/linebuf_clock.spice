@@ -53,7 +53,7 @@ xp1_pre_n p1_pre back1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=1.25 
 * 2.5/0.5: taper of six
 xp1_out_p ph1 p1_pre vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=12 ad=15 as=17.5 pd=66 ps=77
 * 60/0.5: holds the plate within 20 mV of vdd while it feeds vx. Three times as wide, with a
-* faster predriver, gained nothing because ph1 and ph1b then overlap more.
+* faster predriver, lost 5 mV of vx at cold.
 xp1_out_n ph1 p1_pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=6 ad=7.5 as=10 pd=33 ps=44
 * 30/0.5: matches the pull-up
 * The pass gate stands in for the second delay inverter of the ph1 path, so that ph1b

@@ -12,18 +12,61 @@ xdrain_p1 fly_a fly_b vx vx sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=20 a
 * 40/0.5: about 1 kOhm at |Vgs| = Vdd, slow, cold
 xdrain_p2 fly_b fly_a vx vx sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=20 as=20 pd=44 ps=44
 * 40/0.5: mirror of xdrain_p1
-xdrain_fly_a fly_a ph1 sky130_fd_pr__cap_mim_m3_1 w=120.45 l=120.45
-* 29.1 pF, sixteen 30 um units: 1/(2 f C) = 1.7 kOhm, about 50 mV lost at 29 uA
-xdrain_fly_b fly_b ph1b sky130_fd_pr__cap_mim_m3_1 w=120.45 l=120.45
-* 29.1 pF: mirror of xdrain_fly_a
-xdrain_out vx vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
-* 20 pF, eleven 30 um units: about 60 mV pp on vx at 25 uA before the follower divides it
+xdrain_fly_a_0 fly_a ph1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* sixteen units, 29.1 pF: 1/(2 f C) = 1.7 kOhm, about 50 mV lost at 29 uA
+xdrain_fly_a_1 fly_a ph1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_a_2 fly_a ph1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_a_3 fly_a ph1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_a_4 fly_a ph1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_a_5 fly_a ph1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_a_6 fly_a ph1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_a_7 fly_a ph1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_a_8 fly_a ph1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_a_9 fly_a ph1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_a_10 fly_a ph1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_a_11 fly_a ph1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_a_12 fly_a ph1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_a_13 fly_a ph1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_a_14 fly_a ph1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_a_15 fly_a ph1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_b_0 fly_b ph1b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* mirror of xdrain_fly_a
+xdrain_fly_b_1 fly_b ph1b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_b_2 fly_b ph1b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_b_3 fly_b ph1b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_b_4 fly_b ph1b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_b_5 fly_b ph1b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_b_6 fly_b ph1b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_b_7 fly_b ph1b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_b_8 fly_b ph1b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_b_9 fly_b ph1b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_b_10 fly_b ph1b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_b_11 fly_b ph1b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_b_12 fly_b ph1b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_b_13 fly_b ph1b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_b_14 fly_b ph1b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_fly_b_15 fly_b ph1b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_out_0 vx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* eleven units, 20.0 pF: about 60 mV pp on vx at 25 uA before the follower divides it
+xdrain_out_1 vx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_out_2 vx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_out_3 vx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_out_4 vx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_out_5 vx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_out_6 vx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_out_7 vx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_out_8 vx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_out_9 vx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdrain_out_10 vx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * follower, vx to vddx
 xfollower vx vg vddx vss sky130_fd_pr__nfet_05v0_nvt w=2000 l=1 nf=20 ad=1000 as=1100 pd=2020 ps=2040
 * 2000/1 in 100 um fingers (the widest bin): 12.5 nA per square keeps it in weak inversion at 25 uA
-xvddx_cap vddx vss sky130_fd_pr__cap_mim_m3_1 w=60.15 l=60.15
-* 7.3 pF, four 30 um units: takes the load edges and the vg steps, 1.65 mV pp ripple at cold against 2.5
+xvddx_cap_0 vddx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* four units, 7.3 pF: takes the load edges and the vg steps, 1.65 mV pp ripple at cold against 2.5
+xvddx_cap_1 vddx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xvddx_cap_2 vddx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xvddx_cap_3 vddx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * replica stack, vdd + Vgs of the follower + one offset diode
 xmirror_ref pref nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.25 as=0.25 pd=2 ps=2
@@ -59,8 +102,14 @@ xgate_fly_a gfly_a ph2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * 1 pF flying
 xgate_fly_b gfly_b ph2b sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * 1 pF: mirror of xgate_fly_a
-xgate_out vg vss sky130_fd_pr__cap_mim_m3_1 w=79.62 l=79.62
-* 12.7 pF, seven 30 um units: keeps the follower's Cgd from coupling vx ripple onto vg
+xgate_out_0 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* seven units, 12.7 pF: keeps the follower's Cgd from coupling vx ripple onto vg
+xgate_out_1 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xgate_out_2 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xgate_out_3 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xgate_out_4 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xgate_out_5 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xgate_out_6 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * start-up precharge
 xprecharge_x vdd vdd vx vss sky130_fd_pr__nfet_05v0_nvt w=10 l=1 nf=1 ad=5 as=5 pd=21 ps=21

@@ -119,11 +119,47 @@ the cascoded PMOS mirror above it.
 Fix: none yet. The specification's own row, the deviation, holds with room at fast (9 uV against 80), so
 this is a budget miss that the model will have to carry for THD.
 
-Slow corner headroom
+Vddx headroom at hot, low supply
+--------------------------------
+Case: at ff, 1.62 V, 85 C the ``pump`` bench gave Vddx - Vdd = 1.276 V against the 1.3 V target, and
+1.303 to 1.310 V at slow and at the two cold crossings, with the follower's Vds down to 0.179 V.
+
+Cause: the headroom plus the follower's Vds is Vx - Vdd, which the drain doubler's loss (0.127 V at
+1.62 V) fixes, so no gate-side change can raise one without taking the other. On top of that the
+replica's offset VT is the difference of two native Vgs at a density ratio of 70, which is PTAT and took
+31 mV more headroom at 85 C than at -40 C.
+
+Fix: the flying capacitors are 29.1 pF, the ph1 plate drivers twice as wide, and the offset diode runs
+at 1/8 of the rail follower's density (VT 0.05 to 0.07 V). The gate buffer grew to 12.7 pF and the Vddx
+capacitor to 7.3 pF for ripple. The ``pump`` bench now gives 1.341 to 1.654 V with a follower Vds of
+0.199 to 0.245 V at tt, slow, fast and the four crossings.
+
+Offset VT lowered alone
+-----------------------
+Case: an offset diode of W = 150 um (density ratio 15) raised the headroom to 1.321 and 1.332 V at the
+hot and cold low-supply crossings, and the follower's Vds fell to 0.150 and 0.170 V.
+
+Cause: as above, the drain doubler's loss was left as it was.
+
+Fix: the larger flying capacitors and plate drivers of the entry above.
+
+Wider drain doubler switches
+----------------------------
+Case: with 30 pF flying capacitors, doubling the four drain doubler switches lowered Vx by 4 mV at
+ss, 1.62 V, -40 C and by 10 mV at ff, 1.62 V, 85 C, and the pump's supply current rose by 6 to 10 uA.
+
+Cause: during each clock edge both switches of a side conduct for a moment and vx discharges into the
+falling flying capacitor. Wider switches pass more of that charge and load the flying nodes.
+
+Fix: the switches keep their size, and the plate drivers were doubled instead (Vx up 11 to 13 mV).
+
+Faster plate drivers
 --------------------
-At slow (ss, 1.62 V, -40 C) the system bench in the CI run gives Vddx - Vdd = 1.311 V and a follower Vds
-of 0.195 V. The headroom meets the design target of 1.25 V and the stated 1.3 V with only 11 mV to spare,
-and the follower's Vds sits 15 mV under the 0.21 to 0.26 V aim, inside the 0.15 to 0.35 V window. The
-5 V clock driver cost about 9 mV of it. The tail current still changes by only 2.3 % between mid-supply
-and 1.47 V input there, so the headroom holds, but a wider offset diode in the replica stack would buy
-back margin.
+Case: ph1 plate drivers three times the old width with predrivers twice as wide gave 5 mV less Vx at
+ss, 1.62 V, -40 C than drivers twice as wide on the old predrivers, and predrivers 1.5 times as wide
+gave 8 mV less.
+
+Cause: not measured. The likely cause is more skew between the ph1 and ph1b edges, because the ph1b
+path runs through a pass gate matched to the old predriver.
+
+Fix: the plate drivers are twice the old width and the predrivers keep theirs.

@@ -1,0 +1,160 @@
+# Line buffer pump clock driver on the kit's device generators
+#
+# One row of transistors, their diffusion tops on y = 0, PMOS on the left in one merged n-well and
+# NMOS on the right, under a channel of metal2 tracks, one a net. Every terminal rises to its
+# track on a metal3 stub, and no two stubs share a column.
+
+set out build/layout
+file mkdir $out
+load linebuf_clock -silent
+snap internal
+box 0 0 0 0
+
+proc rect {layer x1 y1 x2 y2} {
+    box [expr min($x1, $x2)]um [expr min($y1, $y2)]um [expr max($x1, $x2)]um [expr max($y1, $y2)]um
+    paint $layer
+}
+
+# a via over the overlap x1 y1 x2 y2 of two metals, inset for the enclosure rules
+proc via {type x1 y1 x2 y2} {
+    rect $type [expr min($x1, $x2) + 0.06] [expr min($y1, $y2) + 0.06] \
+        [expr max($x1, $x2) - 0.06] [expr max($y1, $y2) - 0.06]
+}
+
+# metal3 stub of width from y up to the track of net
+proc stub {x y net {width 0.3}} {
+    global track
+    lassign $track($net) centre size
+    set half [expr $width / 2.0]
+    rect m3 [expr $x - $half] $y [expr $x + $half] [expr $centre + $size / 2.0]
+    set half [expr max($half, 0.2)]
+    rect m3 [expr $x - $half] [expr $centre - $size / 2.0] [expr $x + $half] [expr $centre + $size / 2.0]
+    via via2 [expr $x - $half] [expr $centre - $size / 2.0] [expr $x + $half] [expr $centre + $size / 2.0]
+}
+
+# metal1 to metal3 stack under a stub
+proc stack {x y net} {
+    rect m1 [expr $x - 0.19] [expr $y - 0.19] [expr $x + 0.19] [expr $y + 0.19]
+    rect m2 [expr $x - 0.2] [expr $y - 0.2] [expr $x + 0.2] [expr $y + 0.2]
+    rect m3 [expr $x - 0.2] [expr $y - 0.2] [expr $x + 0.2] [expr $y + 0.2]
+    via via1 [expr $x - 0.19] [expr $y - 0.19] [expr $x + 0.19] [expr $y + 0.19]
+    via via2 [expr $x - 0.2] [expr $y - 0.2] [expr $x + 0.2] [expr $y + 0.2]
+    stub $x $y $net
+}
+
+# A transistor with its fingers upright and its diffusion top on y = 0. Sources and drains
+# alternate across the fingers, sources outside, and every finger is strapped at its top gate
+# contact. Returns the right edge.
+proc device {name type l width nf left drain gate source body} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type $name w $width l $l nf $nf viagt 100
+    set abutment [instance list abutment $name]
+    set half [expr ([lindex $abutment 2] - [lindex $abutment 0]) / 400.0]
+    set height [expr ([lindex $abutment 3] - [lindex $abutment 1]) / 200.0]
+    set hw [expr $width / 2.0]
+    select cell $name
+    box values {*}$abutment
+    move to [expr $left + 0.45]um [expr -$hw - $height / 2]um
+    select clear
+    set x [expr $left + 0.45 + $half]
+    set pitch [expr $l + 0.29]
+    set edge [expr $nf * $pitch / 2.0]
+
+    for {set k 0} {$k <= $nf} {incr k} {
+        stack [expr $x - $edge + $k * $pitch] [expr -min($hw, 0.6)] [expr {$k % 2 ? $drain : $source}]
+    }
+
+    set pad [expr ($l - 0.04) / 2]
+    rect m1 [expr $x - $edge + $pitch / 2 - $pad] 0.21 [expr $x + $edge + 0.94] 0.39
+    stack [expr $x + $edge + 0.75] 0.3 $gate
+
+    # the generator stops the guard ring's metal short of the corner
+    set ring [expr {[string match p* $type] ? 1.01 : 0.965}]
+    rect m1 [expr $x - $edge - 0.94] [expr $ring - 0.15] [expr $x - $edge] [expr $ring + 0.15]
+    stack [expr $x - $edge - 0.75] $ring $body
+    return [expr $left + 0.9 + 2 * $half]
+}
+
+# transistors: name, type, length, finger width, fingers, drain, gate, source, body
+set pmos {
+    xin_p      pfet_g5v0d10v5 0.5 1.5 1  clk_n    clk      vdd      vdd
+    xbuf_p     pfet_g5v0d10v5 0.5 1.5 1  clk_p    clk_n    vdd      vdd
+    xnor1_pa   pfet_g5v0d10v5 0.5 3   1  nor1_mid clk_p    vdd      vdd
+    xnor1_pb   pfet_g5v0d10v5 0.5 3   1  phase1   back2    nor1_mid vdd
+    xnor2_pa   pfet_g5v0d10v5 0.5 3   1  nor2_mid clk_n    vdd      vdd
+    xnor2_pb   pfet_g5v0d10v5 0.5 3   1  phase2   back1    nor2_mid vdd
+    xd1a_p     pfet_g5v0d10v5 0.5 1.5 1  p1_d1    phase1   vdd      vdd
+    xd1b_p     pfet_g5v0d10v5 0.5 3   1  back1    p1_d1    vdd      vdd
+    xp1_pre_p  pfet_g5v0d10v5 0.5 5   1  p1_pre   back1    vdd      vdd
+    xp1_out_p  pfet_g5v0d10v5 0.5 5   12 ph1      p1_pre   vdd      vdd
+    xp1_pass_p pfet_g5v0d10v5 0.5 1   1  p1_d1    vss      p1_match vdd
+    xp1b_pre_p pfet_g5v0d10v5 0.5 5   1  p1b_pre  p1_match vdd      vdd
+    xp1b_out_p pfet_g5v0d10v5 0.5 5   12 ph1b     p1b_pre  vdd      vdd
+    xd2a_p     pfet_g5v0d10v5 0.5 1.5 1  p2_d1    phase2   vdd      vdd
+    xd2b_p     pfet_g5v0d10v5 0.5 3   1  back2    p2_d1    vdd      vdd
+    xp2_pre_p  pfet_g5v0d10v5 0.5 4   1  p2_pre   back2    vdd      vdd
+    xp2_out_p  pfet_g5v0d10v5 0.5 12  1  ph2      p2_pre   vdd      vdd
+    xp2_pass_p pfet_g5v0d10v5 0.5 2   1  p2_d1    vss      p2_match vdd
+    xp2b_pre_p pfet_g5v0d10v5 0.5 4   1  p2b_pre  p2_match vdd      vdd
+    xp2b_out_p pfet_g5v0d10v5 0.5 12  1  ph2b     p2b_pre  vdd      vdd
+}
+set nmos {
+    xin_n      nfet_g5v0d10v5 0.5 0.75 1 clk_n    clk      vss      vss
+    xbuf_n     nfet_g5v0d10v5 0.5 0.75 1 clk_p    clk_n    vss      vss
+    xnor1_na   nfet_g5v0d10v5 0.5 0.75 1 phase1   clk_p    vss      vss
+    xnor1_nb   nfet_g5v0d10v5 0.5 0.75 1 phase1   back2    vss      vss
+    xnor2_na   nfet_g5v0d10v5 0.5 0.75 1 phase2   clk_n    vss      vss
+    xnor2_nb   nfet_g5v0d10v5 0.5 0.75 1 phase2   back1    vss      vss
+    xd1a_n     nfet_g5v0d10v5 0.5 0.75 1 p1_d1    phase1   vss      vss
+    xd1b_n     nfet_g5v0d10v5 0.5 1.5  1 back1    p1_d1    vss      vss
+    xp1_pre_n  nfet_g5v0d10v5 0.5 2.5  1 p1_pre   back1    vss      vss
+    xp1_out_n  nfet_g5v0d10v5 0.5 5    6 ph1      p1_pre   vss      vss
+    xp1_pass_n nfet_g5v0d10v5 0.5 1    1 p1_d1    vdd      p1_match vss
+    xp1b_pre_n nfet_g5v0d10v5 0.5 2.5  1 p1b_pre  p1_match vss      vss
+    xp1b_out_n nfet_g5v0d10v5 0.5 5    6 ph1b     p1b_pre  vss      vss
+    xd2a_n     nfet_g5v0d10v5 0.5 0.75 1 p2_d1    phase2   vss      vss
+    xd2b_n     nfet_g5v0d10v5 0.5 1.5  1 back2    p2_d1    vss      vss
+    xp2_pre_n  nfet_g5v0d10v5 0.5 2    1 p2_pre   back2    vss      vss
+    xp2_out_n  nfet_g5v0d10v5 0.5 6    1 ph2      p2_pre   vss      vss
+    xp2_pass_n nfet_g5v0d10v5 0.5 1    1 p2_d1    vdd      p2_match vss
+    xp2b_pre_n nfet_g5v0d10v5 0.5 2    1 p2b_pre  p2_match vss      vss
+    xp2b_out_n nfet_g5v0d10v5 0.5 6    1 ph2b     p2b_pre  vss      vss
+}
+
+# channel, one metal2 track a net, the supplies and the 29 pF plate lines wide
+set nets {vss vdd ph1 ph1b ph2 ph2b clk clk_n clk_p nor1_mid nor2_mid phase1 phase2 back1 back2
+          p1_d1 p2_d1 p1_pre p1b_pre p2_pre p2b_pre p1_match p2_match}
+set wide {vss 2 vdd 2 ph1 1.5 ph1b 1.5}
+set y 3
+foreach net $nets {
+    set width [expr {[dict exists $wide $net] ? [dict get $wide $net] : 0.4}]
+    set track($net) [list [expr $y + $width / 2.0] $width]
+    set y [expr $y + $width + 0.5]
+}
+
+set left 1
+foreach group [list $pmos $nmos] {
+    foreach {name type l width nf drain gate source body} $group {
+        set left [device $name $type $l $width $nf $left $drain $gate $source $body]
+    }
+    set left [expr $left + 2.5]
+}
+set right $left
+
+# tracks, with the clock and supplies on the left edge and the phases on the right
+foreach net $nets {
+    lassign $track($net) centre width
+    rect m2 0 [expr $centre - $width / 2.0] $right [expr $centre + $width / 2.0]
+}
+set index 0
+foreach {net side} {clk 0 ph1 1 ph1b 1 ph2 1 ph2b 1 vdd 0 vss 0} {
+    lassign $track($net) centre width
+    set x [expr $side ? $right - 0.4 : 0]
+    rect m2 $x [expr $centre - $width / 2.0] [expr $x + 0.4] [expr $centre + $width / 2.0]
+    label $net c m2
+    port make [incr index]
+}
+
+select top cell
+gds write $out/linebuf_clock.gds
+quit -noprompt

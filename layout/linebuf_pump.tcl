@@ -1,0 +1,195 @@
+# Line buffer charge pump on the kit's device generators
+#
+# The transistors stand in one row on the left, their diffusion tops on y = 0, and the MIM
+# capacitors in arrays of equal units on the right, their top edges just under y = 0. Above both
+# runs a channel of metal2 tracks, one a net. Every terminal rises to its track on a metal3 stub,
+# and no two stubs share a column. Each capacitor's bottom plate is one metal3 sheet under its
+# units, and the top plates join in columns and then on a metal4 strip above the array.
+
+set out build/layout
+file mkdir $out
+load linebuf_pump -silent
+snap internal
+box 0 0 0 0
+
+proc rect {layer x1 y1 x2 y2} {
+    box [expr min($x1, $x2)]um [expr min($y1, $y2)]um [expr max($x1, $x2)]um [expr max($y1, $y2)]um
+    paint $layer
+}
+
+# a via over the overlap x1 y1 x2 y2 of two metals, inset for the enclosure rules
+proc via {type x1 y1 x2 y2} {
+    rect $type [expr min($x1, $x2) + 0.06] [expr min($y1, $y2) + 0.06] \
+        [expr max($x1, $x2) - 0.06] [expr max($y1, $y2) - 0.06]
+}
+
+# metal3 stub of width from y up to the track of net
+proc stub {x y net {width 0.3}} {
+    global track
+    lassign $track($net) centre size
+    set half [expr $width / 2.0]
+    rect m3 [expr $x - $half] $y [expr $x + $half] [expr $centre + $size / 2.0]
+    set half [expr max($half, 0.2)]
+    rect m3 [expr $x - $half] [expr $centre - $size / 2.0] [expr $x + $half] [expr $centre + $size / 2.0]
+    via via2 [expr $x - $half] [expr $centre - $size / 2.0] [expr $x + $half] [expr $centre + $size / 2.0]
+}
+
+# metal1 to metal3 stack under a stub
+proc stack {x y net} {
+    rect m1 [expr $x - 0.19] [expr $y - 0.19] [expr $x + 0.19] [expr $y + 0.19]
+    rect m2 [expr $x - 0.2] [expr $y - 0.2] [expr $x + 0.2] [expr $y + 0.2]
+    rect m3 [expr $x - 0.2] [expr $y - 0.2] [expr $x + 0.2] [expr $y + 0.2]
+    via via1 [expr $x - 0.19] [expr $y - 0.19] [expr $x + 0.19] [expr $y + 0.19]
+    via via2 [expr $x - 0.2] [expr $y - 0.2] [expr $x + 0.2] [expr $y + 0.2]
+    stub $x $y $net
+}
+
+# A transistor with its fingers upright and its diffusion top on y = 0. Sources and drains
+# alternate across the fingers, sources outside, and every finger is strapped at its top gate
+# contact. Returns the right edge.
+proc device {name type l width nf left drain gate source body} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type $name w $width l $l nf $nf viagt 100
+    set abutment [instance list abutment $name]
+    set half [expr ([lindex $abutment 2] - [lindex $abutment 0]) / 400.0]
+    set height [expr ([lindex $abutment 3] - [lindex $abutment 1]) / 200.0]
+    set hw [expr $width / 2.0]
+    select cell $name
+    box values {*}$abutment
+    move to [expr $left + 0.45]um [expr -$hw - $height / 2]um
+    select clear
+    set x [expr $left + 0.45 + $half]
+    set pitch [expr $l + 0.29]
+    set edge [expr $nf * $pitch / 2.0]
+
+    for {set k 0} {$k <= $nf} {incr k} {
+        stack [expr $x - $edge + $k * $pitch] [expr -min($hw, 0.6)] [expr {$k % 2 ? $drain : $source}]
+    }
+
+    set pad [expr ($l - 0.04) / 2]
+    rect m1 [expr $x - $edge + $pitch / 2 - $pad] 0.21 [expr $x + $edge + 0.94] 0.39
+    stack [expr $x + $edge + 0.75] 0.3 $gate
+
+    # the generator stops the guard ring's metal short of the corner
+    set ring [expr {[string match p* $type] ? 1.01 : 0.965}]
+    rect m1 [expr $x - $edge - 0.94] [expr $ring - 0.15] [expr $x - $edge] [expr $ring + 0.15]
+    stack [expr $x - $edge - 0.75] $ring $body
+    return [expr $left + 0.9 + 2 * $half]
+}
+
+# An array of count equal MIM units of side size, rows deep, filled column by column from the
+# top row, with the array's top edge on y = -2.5. Returns the right edge.
+proc capacitor {name size count rows left top_net bottom_net} {
+    set px [expr $size + 2.4]
+    set py [expr $size + 2.0]
+    set columns [expr ($count + $rows - 1) / $rows]
+    set half [expr $size / 2.0]
+    set x0 [expr $left + $half + 0.93]
+    set y0 [expr -2.5 - $half - 0.2]
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr $x0 + ($i / $rows) * $px]
+        set y [expr $y0 - ($i % $rows) * $py]
+        box 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ${name}_$i w $size l $size
+        select cell ${name}_$i
+        box values {*}[instance list abutment ${name}_$i]
+        move to [expr $x - $half - 0.93]um [expr $y - $half - 0.2]um
+        select clear
+        # top plate up to the unit above, or to the collector
+        set above [expr {$i % $rows ? $y + $py - $half + 0.195 : 1}]
+        rect m4 [expr $x - $half - 0.535] [expr $y + $half - 0.195] [expr $x + $half - 0.925] $above
+    }
+    set right [expr $left + $columns * $px - 2.4 + 1.86]
+    set bottom [expr $y0 - (min($count, $rows) - 1) * $py - $half - 0.2]
+    rect m3 $left $bottom $right -2.5
+    rect m4 $left 0 $right 1
+
+    # bottom plate and top plate to their tracks
+    stub [expr $left + 1.5] -2.5 $bottom_net 2
+    rect m3 [expr $right - 2.5] 0 [expr $right - 0.5] 1
+    via via3 [expr $right - 2.5] 0 [expr $right - 0.5] 1
+    stub [expr $right - 1.5] 0 $top_net 2
+    return $right
+}
+
+# transistors: name, type, length, finger width, fingers, drain, gate, source, body
+set nmos {
+    xmirror_ref   nfet_g5v0d10v5 2   0.5 1  pref    nbias   vss     vss
+    xrail_sink    nfet_g5v0d10v5 2   0.5 1  vr      nbias   vss     vss
+    xgate_n1      nfet_g5v0d10v5 0.5 2   1  gfly_a  gfly_b  vr      vss
+    xgate_n2      nfet_g5v0d10v5 0.5 2   1  gfly_b  gfly_a  vr      vss
+    xdrain_n1     nfet_g5v0d10v5 0.5 10  2  fly_a   fly_b   vdd     vss
+    xdrain_n2     nfet_g5v0d10v5 0.5 10  2  fly_b   fly_a   vdd     vss
+}
+set native {
+    xfollower     nfet_05v0_nvt  1   100 20 vx      vg      vddx    vss
+    xshift        nfet_05v0_nvt  1   80  1  shift   shift   replica vss
+    xreplica      nfet_05v0_nvt  1   100 1  replica replica vdd     vss
+    xrail         nfet_05v0_nvt  1   10  1  vx      shift   vr      vss
+    xprecharge_x  nfet_05v0_nvt  1   10  1  vdd     vdd     vx      vss
+    xprecharge_a  nfet_05v0_nvt  1   4   1  vdd     vdd     fly_a   vss
+    xprecharge_b  nfet_05v0_nvt  1   4   1  vdd     vdd     fly_b   vss
+    xprecharge_ga nfet_05v0_nvt  1   1   1  vdd     vdd     gfly_a  vss
+    xprecharge_gb nfet_05v0_nvt  1   1   1  vdd     vdd     gfly_b  vss
+}
+set pmos_vx {
+    xdrain_p1     pfet_g5v0d10v5 0.5 10  4  fly_a   fly_b   vx      vx
+    xdrain_p2     pfet_g5v0d10v5 0.5 10  4  fly_b   fly_a   vx      vx
+    xmirror_pd    pfet_g5v0d10v5 4   1   1  pref    pref    vx      vx
+    xmirror_pc    pfet_g5v0d10v5 4   1   1  shift   pref    vx      vx
+}
+set pmos_vg {
+    xgate_p1      pfet_g5v0d10v5 0.5 4   1  gfly_a  gfly_b  vg      vg
+    xgate_p2      pfet_g5v0d10v5 0.5 4   1  gfly_b  gfly_a  vg      vg
+}
+
+# capacitors: name, unit side, units, rows, top plate, bottom plate
+set capacitors {
+    xdrain_fly_a 30    16 4 fly_a  ph1
+    xdrain_fly_b 30    16 4 fly_b  ph1b
+    xdrain_out   30    11 4 vx     vss
+    xgate_out    30    7  4 vg     vss
+    xvddx_cap    30    4  4 vddx   vss
+    xgate_fly_a  22.21 1  1 gfly_a ph2
+    xgate_fly_b  22.21 1  1 gfly_b ph2b
+}
+
+# Channel, one metal2 track a net. The switching nets run below vss and the quiet ones above it,
+# so that vss shields vddx and vg from the tracks that carry the clock and the vx ripple.
+set nets {fly_a fly_b ph1 ph1b ph2 ph2b gfly_a gfly_b vr vx vss vddx vg shift replica pref nbias vdd}
+set wide {vss 2 vdd 1 ph1 2 ph1b 2 fly_a 2 fly_b 2 vx 1}
+set y 3
+foreach net $nets {
+    set width [expr {[dict exists $wide $net] ? [dict get $wide $net] : 0.4}]
+    set track($net) [list [expr $y + $width / 2.0] $width]
+    set y [expr $y + $width + 0.5]
+}
+
+set left 1
+foreach group [list $nmos $native $pmos_vx $pmos_vg] {
+    foreach {name type l width nf drain gate source body} $group {
+        set left [device $name $type $l $width $nf $left $drain $gate $source $body]
+    }
+    set left [expr $left + 2.5]
+}
+foreach {name size count rows top_net bottom_net} $capacitors {
+    set left [expr [capacitor $name $size $count $rows $left $top_net $bottom_net] + 3]
+}
+set right $left
+
+# tracks, with the ports on the left edge
+foreach net $nets {
+    lassign $track($net) centre width
+    rect m2 0 [expr $centre - $width / 2.0] $right [expr $centre + $width / 2.0]
+}
+set index 0
+foreach net {vdd vss ph1 ph1b ph2 ph2b nbias vx vr vg vddx} {
+    lassign $track($net) centre width
+    rect m2 0 [expr $centre - $width / 2.0] 0.4 [expr $centre + $width / 2.0]
+    label $net c m2
+    port make [incr index]
+}
+
+select top cell
+gds write $out/linebuf_pump.gds
+quit -noprompt
