@@ -98,10 +98,10 @@ xgate_p1 gfly_a gfly_b vg vg sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2 as
 * 4/0.5: carries only leakage after start-up
 xgate_p2 gfly_b gfly_a vg vg sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2 as=2 pd=9 ps=9
 * 4/0.5: mirror of xgate_p1
-xgate_fly_a gfly_a ph2 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-* 1 pF flying
-xgate_fly_b gfly_b ph2b sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-* 1 pF: mirror of xgate_fly_a
+xgate_fly_a gfly_a ph2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 1.8 pF flying, one 30 um unit: every 10 fF on a flying node costs about 0.5 % of vg - vr
+xgate_fly_b gfly_b ph2b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 1.8 pF: mirror of xgate_fly_a
 xgate_out_0 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * seven units, 12.7 pF: keeps the follower's Cgd from coupling vx ripple onto vg
 xgate_out_1 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -128,14 +128,18 @@ xplate_a ph1 vss sky130_fd_pr__cap_mim_m3_1 w=10.55 l=10.55
 * 0.23 pF: metal3 plate of a 29 pF capacitor to substrate, area and fringe
 xplate_b ph1b vss sky130_fd_pr__cap_mim_m3_1 w=10.55 l=10.55
 * 0.23 pF: as xplate_a
-xplate_ga ph2 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-* 14 fF: metal3 plate of a 1 pF capacitor
-xplate_gb ph2b vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-* 14 fF: as xplate_ga
+xplate_ga ph2 vss sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+* 25 fF: metal3 plate of a 1.8 pF capacitor
+xplate_gb ph2b vss sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+* 25 fF: as xplate_ga
 xfly_wire_a fly_a vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 * 27 fF: wire load estimate
 xfly_wire_b fly_b vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 * 27 fF: wire load estimate
+xgfly_wire_a gfly_a vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+* 20 fF: wire load estimate, from the drawn gate doubler
+xgfly_wire_b gfly_b vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+* 20 fF: wire load estimate
 xvg_wire vg vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 * 27 fF: wire load estimate, the follower gate is long
 .ends

@@ -1,8 +1,7 @@
 # Line buffer pump clock driver on the kit's device generators
 #
-# One row of transistors, their diffusion tops on y = 0, PMOS on the left in one merged n-well and
-# NMOS on the right, under a channel of metal2 tracks, one a net. Every terminal rises to its
-# track on a metal3 stub, and no two stubs share a column.
+# One row of transistors, their diffusion tops on y = 0, under a channel of metal2 tracks, one a
+# net. Every terminal rises to its track on a metal3 stub, and no two stubs share a column.
 
 set out build/layout
 file mkdir $out
@@ -23,7 +22,8 @@ proc via {type x1 y1 x2 y2} {
 
 # metal3 stub of width from y up to the track of net
 proc stub {x y net {width 0.3}} {
-    global track
+    global track span
+    lappend span($net) $x
     lassign $track($net) centre size
     set half [expr $width / 2.0]
     rect m3 [expr $x - $half] $y [expr $x + $half] [expr $centre + $size / 2.0]
@@ -75,50 +75,49 @@ proc device {name type l width nf left drain gate source body} {
     return [expr $left + 0.9 + 2 * $half]
 }
 
-# transistors: name, type, length, finger width, fingers, drain, gate, source, body
-set pmos {
-    xin_p      pfet_g5v0d10v5 0.5 1.5 1  clk_n    clk      vdd      vdd
-    xbuf_p     pfet_g5v0d10v5 0.5 1.5 1  clk_p    clk_n    vdd      vdd
-    xnor1_pa   pfet_g5v0d10v5 0.5 3   1  nor1_mid clk_p    vdd      vdd
-    xnor1_pb   pfet_g5v0d10v5 0.5 3   1  phase1   back2    nor1_mid vdd
-    xnor2_pa   pfet_g5v0d10v5 0.5 3   1  nor2_mid clk_n    vdd      vdd
-    xnor2_pb   pfet_g5v0d10v5 0.5 3   1  phase2   back1    nor2_mid vdd
-    xd1a_p     pfet_g5v0d10v5 0.5 1.5 1  p1_d1    phase1   vdd      vdd
-    xd1b_p     pfet_g5v0d10v5 0.5 3   1  back1    p1_d1    vdd      vdd
-    xp1_pre_p  pfet_g5v0d10v5 0.5 5   1  p1_pre   back1    vdd      vdd
-    xp1_out_p  pfet_g5v0d10v5 0.5 5   12 ph1      p1_pre   vdd      vdd
-    xp1_pass_p pfet_g5v0d10v5 0.5 1   1  p1_d1    vss      p1_match vdd
-    xp1b_pre_p pfet_g5v0d10v5 0.5 5   1  p1b_pre  p1_match vdd      vdd
-    xp1b_out_p pfet_g5v0d10v5 0.5 5   12 ph1b     p1b_pre  vdd      vdd
-    xd2a_p     pfet_g5v0d10v5 0.5 1.5 1  p2_d1    phase2   vdd      vdd
-    xd2b_p     pfet_g5v0d10v5 0.5 3   1  back2    p2_d1    vdd      vdd
-    xp2_pre_p  pfet_g5v0d10v5 0.5 4   1  p2_pre   back2    vdd      vdd
-    xp2_out_p  pfet_g5v0d10v5 0.5 12  1  ph2      p2_pre   vdd      vdd
-    xp2_pass_p pfet_g5v0d10v5 0.5 2   1  p2_d1    vss      p2_match vdd
-    xp2b_pre_p pfet_g5v0d10v5 0.5 4   1  p2b_pre  p2_match vdd      vdd
-    xp2b_out_p pfet_g5v0d10v5 0.5 12  1  ph2b     p2b_pre  vdd      vdd
-}
-set nmos {
-    xin_n      nfet_g5v0d10v5 0.5 0.75 1 clk_n    clk      vss      vss
-    xbuf_n     nfet_g5v0d10v5 0.5 0.75 1 clk_p    clk_n    vss      vss
-    xnor1_na   nfet_g5v0d10v5 0.5 0.75 1 phase1   clk_p    vss      vss
-    xnor1_nb   nfet_g5v0d10v5 0.5 0.75 1 phase1   back2    vss      vss
-    xnor2_na   nfet_g5v0d10v5 0.5 0.75 1 phase2   clk_n    vss      vss
-    xnor2_nb   nfet_g5v0d10v5 0.5 0.75 1 phase2   back1    vss      vss
-    xd1a_n     nfet_g5v0d10v5 0.5 0.75 1 p1_d1    phase1   vss      vss
-    xd1b_n     nfet_g5v0d10v5 0.5 1.5  1 back1    p1_d1    vss      vss
-    xp1_pre_n  nfet_g5v0d10v5 0.5 2.5  1 p1_pre   back1    vss      vss
-    xp1_out_n  nfet_g5v0d10v5 0.5 5    6 ph1      p1_pre   vss      vss
-    xp1_pass_n nfet_g5v0d10v5 0.5 1    1 p1_d1    vdd      p1_match vss
-    xp1b_pre_n nfet_g5v0d10v5 0.5 2.5  1 p1b_pre  p1_match vss      vss
-    xp1b_out_n nfet_g5v0d10v5 0.5 5    6 ph1b     p1b_pre  vss      vss
-    xd2a_n     nfet_g5v0d10v5 0.5 0.75 1 p2_d1    phase2   vss      vss
-    xd2b_n     nfet_g5v0d10v5 0.5 1.5  1 back2    p2_d1    vss      vss
-    xp2_pre_n  nfet_g5v0d10v5 0.5 2    1 p2_pre   back2    vss      vss
-    xp2_out_n  nfet_g5v0d10v5 0.5 6    1 ph2      p2_pre   vss      vss
-    xp2_pass_n nfet_g5v0d10v5 0.5 1    1 p2_d1    vdd      p2_match vss
-    xp2b_pre_n nfet_g5v0d10v5 0.5 2    1 p2b_pre  p2_match vss      vss
-    xp2b_out_n nfet_g5v0d10v5 0.5 6    1 ph2b     p2b_pre  vss      vss
+# Transistors in signal order, each stage's PMOS beside its NMOS so that the tracks stay short:
+# name, type, length, finger width, fingers, drain, gate, source, body
+set transistors {
+    xin_p      pfet_g5v0d10v5 0.5 1.5  1  clk_n    clk      vdd      vdd
+    xin_n      nfet_g5v0d10v5 0.5 0.75 1  clk_n    clk      vss      vss
+    xbuf_p     pfet_g5v0d10v5 0.5 1.5  1  clk_p    clk_n    vdd      vdd
+    xbuf_n     nfet_g5v0d10v5 0.5 0.75 1  clk_p    clk_n    vss      vss
+    xnor1_pa   pfet_g5v0d10v5 0.5 3    1  nor1_mid clk_p    vdd      vdd
+    xnor1_pb   pfet_g5v0d10v5 0.5 3    1  phase1   back2    nor1_mid vdd
+    xnor1_na   nfet_g5v0d10v5 0.5 0.75 1  phase1   clk_p    vss      vss
+    xnor1_nb   nfet_g5v0d10v5 0.5 0.75 1  phase1   back2    vss      vss
+    xd1a_p     pfet_g5v0d10v5 0.5 3    1  p1_d1    phase1   vdd      vdd
+    xd1a_n     nfet_g5v0d10v5 0.5 1.5  1  p1_d1    phase1   vss      vss
+    xd1b_p     pfet_g5v0d10v5 0.5 3.9  1  back1    p1_d1    vdd      vdd
+    xd1b_n     nfet_g5v0d10v5 0.5 1.95 1  back1    p1_d1    vss      vss
+    xp1_pre_p  pfet_g5v0d10v5 0.5 5    1  p1_pre   back1    vdd      vdd
+    xp1_pre_n  nfet_g5v0d10v5 0.5 2.5  1  p1_pre   back1    vss      vss
+    xp1_out_p  pfet_g5v0d10v5 0.5 5    12 ph1      p1_pre   vdd      vdd
+    xp1_out_n  nfet_g5v0d10v5 0.5 5    6  ph1      p1_pre   vss      vss
+    xp1_pass_n nfet_g5v0d10v5 0.5 0.75 1  p1_d1    vdd      p1_match vss
+    xp1_pass_p pfet_g5v0d10v5 0.5 6    1  p1_d1    vss      p1_match vdd
+    xp1b_pre_p pfet_g5v0d10v5 0.5 5    1  p1b_pre  p1_match vdd      vdd
+    xp1b_pre_n nfet_g5v0d10v5 0.5 2.5  1  p1b_pre  p1_match vss      vss
+    xp1b_out_p pfet_g5v0d10v5 0.5 5    12 ph1b     p1b_pre  vdd      vdd
+    xp1b_out_n nfet_g5v0d10v5 0.5 5    6  ph1b     p1b_pre  vss      vss
+    xnor2_pa   pfet_g5v0d10v5 0.5 3    1  nor2_mid clk_n    vdd      vdd
+    xnor2_pb   pfet_g5v0d10v5 0.5 3    1  phase2   back1    nor2_mid vdd
+    xnor2_na   nfet_g5v0d10v5 0.5 0.75 1  phase2   clk_n    vss      vss
+    xnor2_nb   nfet_g5v0d10v5 0.5 0.75 1  phase2   back1    vss      vss
+    xd2a_p     pfet_g5v0d10v5 0.5 3    1  p2_d1    phase2   vdd      vdd
+    xd2a_n     nfet_g5v0d10v5 0.5 1.5  1  p2_d1    phase2   vss      vss
+    xd2b_p     pfet_g5v0d10v5 0.5 4.2  1  back2    p2_d1    vdd      vdd
+    xd2b_n     nfet_g5v0d10v5 0.5 2.1  1  back2    p2_d1    vss      vss
+    xp2_pre_p  pfet_g5v0d10v5 0.5 4    1  p2_pre   back2    vdd      vdd
+    xp2_pre_n  nfet_g5v0d10v5 0.5 2    1  p2_pre   back2    vss      vss
+    xp2_out_p  pfet_g5v0d10v5 0.5 12   1  ph2      p2_pre   vdd      vdd
+    xp2_out_n  nfet_g5v0d10v5 0.5 6    1  ph2      p2_pre   vss      vss
+    xp2_pass_n nfet_g5v0d10v5 0.5 0.5  1  p2_d1    vdd      p2_match vss
+    xp2_pass_p pfet_g5v0d10v5 0.5 8    1  p2_d1    vss      p2_match vdd
+    xp2b_pre_p pfet_g5v0d10v5 0.5 4    1  p2b_pre  p2_match vdd      vdd
+    xp2b_pre_n nfet_g5v0d10v5 0.5 2    1  p2b_pre  p2_match vss      vss
+    xp2b_out_p pfet_g5v0d10v5 0.5 12   1  ph2b     p2b_pre  vdd      vdd
+    xp2b_out_n nfet_g5v0d10v5 0.5 6    1  ph2b     p2b_pre  vss      vss
 }
 
 # channel, one metal2 track a net, the supplies and the 29 pF plate lines wide
@@ -132,19 +131,23 @@ foreach net $nets {
     set y [expr $y + $width + 0.5]
 }
 
+# a well gap wherever the device type changes
 set left 1
-foreach group [list $pmos $nmos] {
-    foreach {name type l width nf drain gate source body} $group {
-        set left [device $name $type $l $width $nf $left $drain $gate $source $body]
-    }
-    set left [expr $left + 2.5]
+set previous ""
+foreach {name type l width nf drain gate source body} $transistors {
+    if {$previous ne "" && $type ne $previous} {set left [expr $left + 2.5]}
+    set left [device $name $type $l $width $nf $left $drain $gate $source $body]
+    set previous $type
 }
-set right $left
+set right [expr $left + 1]
 
-# tracks, with the clock and supplies on the left edge and the phases on the right
+# Each track spans its own stubs only, and a port's track runs on to its edge: the clock and the
+# supplies to the left, the phases to the right.
 foreach net $nets {
     lassign $track($net) centre width
-    rect m2 0 [expr $centre - $width / 2.0] $right [expr $centre + $width / 2.0]
+    set start [expr {$net in {clk vdd vss} ? 0 : [tcl::mathfunc::min {*}$span($net)] - 1}]
+    set end [expr {$net in {ph1 ph1b ph2 ph2b} ? $right : [tcl::mathfunc::max {*}$span($net)] + 1}]
+    rect m2 $start [expr $centre - $width / 2.0] $end [expr $centre + $width / 2.0]
 }
 set index 0
 foreach {net side} {clk 0 ph1 1 ph1b 1 ph2 1 ph2b 1 vdd 0 vss 0} {

@@ -25,7 +25,8 @@ proc via {type x1 y1 x2 y2} {
 
 # metal3 stub of width from y up to the track of net
 proc stub {x y net {width 0.3}} {
-    global track
+    global track span
+    lappend span($net) $x
     lassign $track($net) centre size
     set half [expr $width / 2.0]
     rect m3 [expr $x - $half] $y [expr $x + $half] [expr $centre + $size / 2.0]
@@ -113,14 +114,7 @@ proc capacitor {name size count rows left top_net bottom_net} {
 }
 
 # transistors: name, type, length, finger width, fingers, drain, gate, source, body
-set nmos {
-    xmirror_ref   nfet_g5v0d10v5 2   0.5 1  pref    nbias   vss     vss
-    xrail_sink    nfet_g5v0d10v5 2   0.5 1  vr      nbias   vss     vss
-    xgate_n1      nfet_g5v0d10v5 0.5 2   1  gfly_a  gfly_b  vr      vss
-    xgate_n2      nfet_g5v0d10v5 0.5 2   1  gfly_b  gfly_a  vr      vss
-    xdrain_n1     nfet_g5v0d10v5 0.5 10  2  fly_a   fly_b   vdd     vss
-    xdrain_n2     nfet_g5v0d10v5 0.5 10  2  fly_b   fly_a   vdd     vss
-}
+# in groups that share a well or a kind, the gate doubler last so that it sits by its capacitors
 set native {
     xfollower     nfet_05v0_nvt  1   100 20 vx      vg      vddx    vss
     xshift        nfet_05v0_nvt  1   80  1  shift   shift   replica vss
@@ -129,14 +123,26 @@ set native {
     xprecharge_x  nfet_05v0_nvt  1   10  1  vdd     vdd     vx      vss
     xprecharge_a  nfet_05v0_nvt  1   4   1  vdd     vdd     fly_a   vss
     xprecharge_b  nfet_05v0_nvt  1   4   1  vdd     vdd     fly_b   vss
-    xprecharge_ga nfet_05v0_nvt  1   1   1  vdd     vdd     gfly_a  vss
-    xprecharge_gb nfet_05v0_nvt  1   1   1  vdd     vdd     gfly_b  vss
+}
+set nmos {
+    xmirror_ref   nfet_g5v0d10v5 2   0.5 1  pref    nbias   vss     vss
+    xrail_sink    nfet_g5v0d10v5 2   0.5 1  vr      nbias   vss     vss
+    xdrain_n1     nfet_g5v0d10v5 0.5 10  2  fly_a   fly_b   vdd     vss
+    xdrain_n2     nfet_g5v0d10v5 0.5 10  2  fly_b   fly_a   vdd     vss
 }
 set pmos_vx {
     xdrain_p1     pfet_g5v0d10v5 0.5 10  4  fly_a   fly_b   vx      vx
     xdrain_p2     pfet_g5v0d10v5 0.5 10  4  fly_b   fly_a   vx      vx
     xmirror_pd    pfet_g5v0d10v5 4   1   1  pref    pref    vx      vx
     xmirror_pc    pfet_g5v0d10v5 4   1   1  shift   pref    vx      vx
+}
+set gate_native {
+    xprecharge_ga nfet_05v0_nvt  1   1   1  vdd     vdd     gfly_a  vss
+    xprecharge_gb nfet_05v0_nvt  1   1   1  vdd     vdd     gfly_b  vss
+}
+set gate_nmos {
+    xgate_n1      nfet_g5v0d10v5 0.5 2   1  gfly_a  gfly_b  vr      vss
+    xgate_n2      nfet_g5v0d10v5 0.5 2   1  gfly_b  gfly_a  vr      vss
 }
 set pmos_vg {
     xgate_p1      pfet_g5v0d10v5 0.5 4   1  gfly_a  gfly_b  vg      vg
@@ -145,18 +151,19 @@ set pmos_vg {
 
 # capacitors: name, unit side, units, rows, top plate, bottom plate
 set capacitors {
+    xgate_fly_a  30    1  1 gfly_a ph2
+    xgate_fly_b  30    1  1 gfly_b ph2b
     xdrain_fly_a 30    16 4 fly_a  ph1
     xdrain_fly_b 30    16 4 fly_b  ph1b
     xdrain_out   30    11 4 vx     vss
     xgate_out    30    7  4 vg     vss
     xvddx_cap    30    4  4 vddx   vss
-    xgate_fly_a  22.21 1  1 gfly_a ph2
-    xgate_fly_b  22.21 1  1 gfly_b ph2b
 }
 
 # Channel, one metal2 track a net. The switching nets run below vss and the quiet ones above it,
-# so that vss shields vddx and vg from the tracks that carry the clock and the vx ripple.
-set nets {fly_a fly_b ph1 ph1b ph2 ph2b gfly_a gfly_b vr vx vss vddx vg shift replica pref nbias vdd}
+# so that vss shields vddx and vg from the clock and the vx ripple. Each gate doubler flying node
+# runs beside its own phase.
+set nets {fly_a fly_b ph1 ph1b ph2 gfly_a vr gfly_b ph2b vx vss vddx vg shift replica pref nbias vdd}
 set wide {vss 2 vdd 1 ph1 2 ph1b 2 fly_a 2 fly_b 2 vx 1}
 set y 3
 foreach net $nets {
@@ -166,7 +173,7 @@ foreach net $nets {
 }
 
 set left 1
-foreach group [list $nmos $native $pmos_vx $pmos_vg] {
+foreach group [list $native $nmos $pmos_vx $gate_native $gate_nmos $pmos_vg] {
     foreach {name type l width nf drain gate source body} $group {
         set left [device $name $type $l $width $nf $left $drain $gate $source $body]
     }
@@ -177,13 +184,17 @@ foreach {name size count rows top_net bottom_net} $capacitors {
 }
 set right $left
 
-# tracks, with the ports on the left edge
+# Each track spans its own stubs only, and a port's track runs on to the left edge. Short tracks
+# keep the gate doubler's 1 pF flying nodes light.
+set ports {vdd vss ph1 ph1b ph2 ph2b nbias vx vr vg vddx}
 foreach net $nets {
     lassign $track($net) centre width
-    rect m2 0 [expr $centre - $width / 2.0] $right [expr $centre + $width / 2.0]
+    set start [expr {$net in $ports ? 0 : [tcl::mathfunc::min {*}$span($net)] - 1}]
+    set end [expr [tcl::mathfunc::max {*}$span($net)] + 1]
+    rect m2 $start [expr $centre - $width / 2.0] $end [expr $centre + $width / 2.0]
 }
 set index 0
-foreach net {vdd vss ph1 ph1b ph2 ph2b nbias vx vr vg vddx} {
+foreach net $ports {
     lassign $track($net) centre width
     rect m2 0 [expr $centre - $width / 2.0] 0.4 [expr $centre + $width / 2.0]
     label $net c m2
