@@ -57,7 +57,7 @@ xp1_out_p ph1 p1_pre vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=12 ad=15
 xp1_out_n ph1 p1_pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=6 ad=7.5 as=10 pd=33 ps=44
 * 30/0.5: matches the pull-up
 * The pass gate stands in for the second delay inverter of the ph1 path. It is sized so that
-* each rising phase leads the falling one by 0.1 to 0.3 ns with the drawn wire loads. A falling
+* at tt each rising phase leads the falling one by 0.1 to 0.3 ns with the drawn wire loads. A falling
 * phase that leads lets the doubler's output discharge into the falling plate, which lowered vg
 * by 30 mV and tripled the vddx ripple in the first drawn clock.
 xp1_pass_n p1_d1 vdd p1_match vss sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.375 as=0.375 pd=2.5 ps=2.5

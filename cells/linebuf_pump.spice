@@ -63,7 +63,7 @@ xdrain_out_10 vx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xfollower vx vg vddx vss sky130_fd_pr__nfet_05v0_nvt w=2000 l=1 nf=20 ad=1000 as=1100 pd=2020 ps=2040
 * 2000/1 in 100 um fingers (the widest bin): 12.5 nA per square keeps it in weak inversion at 25 uA
 xvddx_cap_0 vddx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* four units, 7.3 pF: takes the load edges and the vg steps, 1.65 mV pp ripple at cold against 2.5
+* four units, 7.3 pF: takes the load edges and the vg steps, 1.4 mV pp ripple at cold against 2.5
 xvddx_cap_1 vddx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xvddx_cap_2 vddx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xvddx_cap_3 vddx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -77,7 +77,7 @@ xmirror_pc shift pref vx vx sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 p
 * 1/4: 1.25 uA into the stack
 xshift shift shift replica vss sky130_fd_pr__nfet_05v0_nvt w=80 l=1 nf=1 ad=40 as=40 pd=161 ps=161
 * 80/1: 16 nA per square, 1/8 of the rail follower's density, for an offset VT of 0.05 to 0.07 V.
-* The offset is PTAT, so a small density ratio also keeps the headroom at hot and at cold within 12 mV.
+* The offset is PTAT, so a small density ratio also keeps the headroom at hot and at cold within 15 mV.
 xreplica replica replica vdd vss sky130_fd_pr__nfet_05v0_nvt w=100 l=1 nf=1 ad=50 as=50 pd=201 ps=201
 * 100/1: the follower's 12.5 nA per square, source on vdd
 xreplica_wire replica vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5

@@ -131,8 +131,8 @@ replica's offset VT is the difference of two native Vgs at a density ratio of 70
 
 Fix: the flying capacitors are 29.1 pF, the ph1 plate drivers twice as wide, and the offset diode runs
 at 1/8 of the rail follower's density (VT 0.05 to 0.07 V). The gate buffer grew to 12.7 pF and the Vddx
-capacitor to 7.3 pF for ripple. The ``pump`` bench now gives 1.341 to 1.654 V with a follower Vds of
-0.199 to 0.245 V at tt, slow, fast and the four crossings.
+capacitor to 7.3 pF for ripple. With the drawn cells' changes below, the ``pump`` bench gives 1.340 to
+1.657 V with a follower Vds of 0.193 to 0.239 V at tt, slow, fast and the four crossings.
 
 Offset VT lowered alone
 -----------------------
@@ -163,3 +163,22 @@ Cause: not measured. The likely cause is more skew between the ph1 and ph1b edge
 path runs through a pass gate matched to the old predriver.
 
 Fix: the plate drivers are twice the old width and the predrivers keep theirs.
+
+Drawn clock skewed the phases
+-----------------------------
+Case: the ``pump`` bench on the first extracted pump and clock driver gave Vddx - Vdd = 1.258 V at
+ss, 1.62 V, -40 C with low passives and 1.279 V at slow, 70 to 90 mV under the schematic, with 4.0 mV pp
+of ripple against 1.6.
+
+Cause: two things. The clock driver's internal nets carry 20 to 45 fF of drawn wire that the schematic
+left out, which delayed the inverter path against the pass gate, so each falling phase led the rising
+one by up to 0.5 ns at tt and 1.5 ns at slow. The gate doubler's output then discharged into the falling
+plate at every edge, which lowered vg by about 30 mV and put 8 mV pp on it. Also, the gate doubler's
+1 pF flying nodes carried about 25 fF of wire, a further 2.5 % of vg - vr.
+
+Fix: the clock schematic carries the drawn wire loads as estimates, and its delay stages and pass gates
+were resized so that at tt each rising phase leads the falling one by 0.1 to 0.3 ns. At slow one pair
+still has its falling phase ahead, by 0.06 ns extracted and 0.23 ns on the schematic. The gate
+doubler's flying capacitors are 1.8 pF, and every channel track spans only its own connections. The
+extracted cells now give 1.325 to 1.632 V and at most 1.27 mV pp of ripple at the same seven corners.
+

@@ -120,15 +120,21 @@ set transistors {
     xp2b_out_n nfet_g5v0d10v5 0.5 6    1  ph2b     p2b_pre  vss      vss
 }
 
-# channel, one metal2 track a net, the supplies and the 29 pF plate lines wide
-set nets {vss vdd ph1 ph1b ph2 ph2b clk clk_n clk_p nor1_mid nor2_mid phase1 phase2 back1 back2
-          p1_d1 p2_d1 p1_pre p1b_pre p2_pre p2b_pre p1_match p2_match}
-set wide {vss 2 vdd 2 ph1 1.5 ph1b 1.5}
+# Channel, one metal2 track a net, in slots at the pitch of the pump's channel so that ph1, ph1b,
+# ph2, ph2b, vss and vdd meet the pump's tracks when the two cells abut. The other nets take the
+# free slots at 0.4 um.
+set slots {
+    p1_d1 2  p2_d1 2  ph1 2  ph1b 2  ph2 0.4  clk_n 0.4  clk_p 0.4  phase1 0.4  ph2b 0.4
+    phase2 1  vss 2  back1 0.4  back2 0.4  p1_pre 0.4  p1b_pre 0.4  p2_pre 0.4  p2b_pre 0.4  vdd 1
+    p1_match 0.4  p2_match 0.4  nor1_mid 0.4  nor2_mid 0.4  clk 0.4
+}
+set nets {}
 set y 3
-foreach net $nets {
-    set width [expr {[dict exists $wide $net] ? [dict get $wide $net] : 0.4}]
-    set track($net) [list [expr $y + $width / 2.0] $width]
-    set y [expr $y + $width + 0.5]
+foreach {net slot} $slots {
+    set width [expr {$net in {ph1 ph1b ph2 ph2b vss vdd} ? $slot : 0.4}]
+    set track($net) [list [expr $y + $slot / 2.0] $width]
+    set y [expr $y + $slot + 0.5]
+    lappend nets $net
 }
 
 # a well gap wherever the device type changes
@@ -141,12 +147,12 @@ foreach {name type l width nf drain gate source body} $transistors {
 }
 set right [expr $left + 1]
 
-# Each track spans its own stubs only, and a port's track runs on to its edge: the clock and the
-# supplies to the left, the phases to the right.
+# Each track spans its own stubs only, and a port's track runs on to its edge: the clock to the
+# left, the phases to the right, and the supplies to both.
 foreach net $nets {
     lassign $track($net) centre width
     set start [expr {$net in {clk vdd vss} ? 0 : [tcl::mathfunc::min {*}$span($net)] - 1}]
-    set end [expr {$net in {ph1 ph1b ph2 ph2b} ? $right : [tcl::mathfunc::max {*}$span($net)] + 1}]
+    set end [expr {$net in {ph1 ph1b ph2 ph2b vdd vss} ? $right : [tcl::mathfunc::max {*}$span($net)] + 1}]
     rect m2 $start [expr $centre - $width / 2.0] $end [expr $centre + $width / 2.0]
 }
 set index 0
