@@ -182,10 +182,9 @@ foreach group [list $native $nmos $pmos_vx $gate_native $gate_nmos $pmos_vg] {
 foreach {name size count rows top_net bottom_net} $capacitors {
     set left [expr [capacitor $name $size $count $rows $left $top_net $bottom_net] + 3]
 }
-set right $left
 
 # Each track spans its own stubs only, and a port's track runs on to the left edge. Short tracks
-# keep the gate doubler's 1 pF flying nodes light.
+# keep the gate doubler's flying nodes light.
 set ports {vdd vss ph1 ph1b ph2 ph2b nbias vx vr vg vddx}
 foreach net $nets {
     lassign $track($net) centre width
