@@ -27,16 +27,12 @@ xtailref4d tstack4_3 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 
 
 * The reference finger's drain sits where the fingers' drains sit, one pair-like Vsg above inp, so
 * that the whole finger row keeps one Vsd as the input moves. The fingers' output conductance at -40 C
-* would otherwise cost about 2.3 % of tail current between mid-supply and vdd - 0.15 V.
+* would otherwise cost about 2.3 % of tail current between mid-supply and vdd - 0.15 V. The replica is
+* only two pair fingers. At the pair's own density its tref node took enough charge from a 100 kHz tone
+* to ripple the tail, which raised the tone's second harmonic to -63 dB at fast.
 xtaildio tref ptail vddx vddx sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 ad=18 as=18 pd=61.2 ps=61.2  $ reference finger, matched to the tail
-xtailrep0 ptail inp tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ eight pair fingers at the pair's current density, so its Vsg is the pair's
-xtailrep1 ptail inp tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ eight pair fingers at the pair's current density, so its Vsg is the pair's
-xtailrep2 ptail inp tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ eight pair fingers at the pair's current density, so its Vsg is the pair's
-xtailrep3 ptail inp tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ eight pair fingers at the pair's current density, so its Vsg is the pair's
-xtailrep4 ptail inp tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ eight pair fingers at the pair's current density, so its Vsg is the pair's
-xtailrep5 ptail inp tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ eight pair fingers at the pair's current density, so its Vsg is the pair's
-xtailrep6 ptail inp tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ eight pair fingers at the pair's current density, so its Vsg is the pair's
-xtailrep7 ptail inp tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ eight pair fingers at the pair's current density, so its Vsg is the pair's
+xtailrep0 ptail inp tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ four times the pair's density, 40 to 60 mV more Vsg
+xtailrep1 ptail inp tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2  $ four times the pair's density, 40 to 60 mV more Vsg
 
 * tail
 xtail0 tail ptail vddx vddx sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 ad=18 as=18 pd=61.2 ps=61.2  $ five fingers of the reference, 21 uA

@@ -96,14 +96,14 @@ proc gate {x ypad net y} {
     on_line $net $y $x
 }
 
-# Shorts every terminal of a single-finger dummy and ties it to the line at y
-proc dummy {xc yc w l net y} {
-    set left [expr {[strip_x $xc $l 1 0] - 0.115}]
-    set right [expr {[strip_x $xc $l 1 1] + 0.115}]
+# Shorts every terminal of a dummy of nf fingers and ties it to the line at y
+proc dummy {xc yc w l net y {nf 1}} {
+    set left [expr {[strip_x $xc $l $nf 0] - 0.115}]
+    set right [expr {[strip_x $xc $l $nf $nf] + 0.115}]
     set reach [expr {$w / 2.0 + 0.435}]
     rect metal1 $left [expr {$yc - $reach}] $right [expr {$yc + $reach}]
-    via1 [strip_x $xc $l 1 0] $y
-    on_line $net $y [strip_x $xc $l 1 0]
+    via1 [strip_x $xc $l $nf 0] $y
+    on_line $net $y [strip_x $xc $l $nf 0]
 }
 
 # Tap bar of width 0.41 with contacts, local interconnect and metal1 along it
@@ -133,9 +133,9 @@ set pfetlvt sky130_fd_pr__pfet_01v8_lvt
 # Two rows, the second the complement of the first, so both sides share one centroid. Each
 # row is two halves of five two-finger units either side of a well tap, which keeps every
 # finger within the latch-up distance of a tap. A unit shares its drain between its fingers
-# and tail strips are shared between units. Each half ends in one two-finger unit of the
-# replica (source tref, drain ptail, gate inp), which sees the pair's surroundings. Dummies
-# close every piece of diffusion.
+# and tail strips are shared between units. Each half ends in a two-finger unit, which in the
+# first half of the first row is the replica (source tref, drain ptail, gate inp) and elsewhere
+# a dummy, so the replica sees the pair's surroundings. Dummies close every piece of diffusion.
 
 set pair_w 50
 set pair_l 1
@@ -187,6 +187,10 @@ foreach row {0 1} yc [list $pair_y1 $pair_y2] {
                 }
                 replica {
                     place $name $pfet5 $xc $yc w $pair_w l $pair_l nf 2 guard 0
+                    if {$row != 0 || $half != 0} {
+                        dummy $xc $yc $pair_w $pair_l vddx $y_vddx 2
+                        continue
+                    }
                     strip [strip_x $xc $pair_l 2 0] $ylo $top tref $y_tref
                     strip [strip_x $xc $pair_l 2 1] $ylo $top ptail $y_ptail
                     strip [strip_x $xc $pair_l 2 2] $ylo $top tref $y_tref
