@@ -34,7 +34,7 @@ layout-picture: build/layout/linebuf_core.png
 # The core places the blocks' layouts, so they are drawn first.
 build/layout/linebuf_core.gds: $(filter-out build/layout/linebuf_core.gds,$(LAYOUT_GDS))
 
-# Records outside CI: power-up cases and the trim DAC over mismatch, schematic runs
+# Records outside CI: power-up cases, mismatch, the crossings and the tail ammeter
 # The benches they need are not in the sign-off configuration, so we run them in a copy of the
 # committed project with the entries below appended to the copy's configuration.
 
@@ -155,34 +155,42 @@ export CROSSING_CORNERS
 
 CROSSINGS := cold,hot_low,hot_low_rc_high,cold_rc_low
 
-.PHONY: records-project powerup mismatch crossings tail-ammeter
+.PHONY: powerup mismatch crossings tail-ammeter
 
-records-project:
-	rm -rf $(RECORDS)/project
-	mkdir -p $(RECORDS)/project
-	git archive HEAD | tar -xf - -C $(RECORDS)/project
-	printf '%s\n' "$$RECORDS_BENCHES" >> $(RECORDS)/project/$(CONFIG)
-	printf '%s\n' "$$CROSSING_CORNERS" >> $(RECORDS)/project/$(CONFIG)
+# Each record runs in its own copy of the last commit, with the entries above appended and the layouts
+# built, so that records can run side by side.
+define records_copy
+	rm -rf $(RECORDS)/$(1)
+	mkdir -p $(RECORDS)/$(1)
+	git archive HEAD | tar -xf - -C $(RECORDS)/$(1)
+	printf '%s\n' "$$RECORDS_BENCHES" >> $(RECORDS)/$(1)/$(CONFIG)
+	printf '%s\n' "$$CROSSING_CORNERS" >> $(RECORDS)/$(1)/$(CONFIG)
+	$(MAKE) -C $(RECORDS)/$(1) layout
+endef
 
 # clock on time, 20 us late and stopped, then the bias 10 us late
-powerup: records-project
-	cd $(RECORDS)/project && signoff sim $(CONFIG) powerup --corner $(RECORDS_CORNERS) \
-		--at clock_delay=2.5e-6,22.5e-6,1 -j 2 --out build/powerup_clock
-	cd $(RECORDS)/project && signoff sim $(CONFIG) powerup --corner $(RECORDS_CORNERS) \
-		--at bias_delay=10e-6 -j 2 --out build/powerup_bias
+powerup:
+	$(call records_copy,powerup)
+	cd $(RECORDS)/powerup && signoff sim $(CONFIG) powerup --corner $(RECORDS_CORNERS) \
+		--at clock_delay=2.5e-6,22.5e-6,1 -j $(JOBS) --out build/powerup_clock
+	cd $(RECORDS)/powerup && signoff sim $(CONFIG) powerup --corner $(RECORDS_CORNERS) \
+		--at bias_delay=10e-6 -j $(JOBS) --out build/powerup_bias
 
 # trim step and range, quiescent current, Vddx headroom and the mid-supply phase margin over the eight
 # fixed-seed mismatch samples of the sign-off rows
-mismatch: records-project
-	cd $(RECORDS)/project && signoff sim $(CONFIG) trimdac_mm system_mm stability_mm --corner tt \
+mismatch:
+	$(call records_copy,mismatch)
+	cd $(RECORDS)/mismatch && signoff sim $(CONFIG) trimdac_mm system_mm stability_mm --corner tt \
 		--samples 8 -j $(JOBS) --out build/mismatch
 
 # each block's shortest bench at the crossings
-crossings: records-project
-	cd $(RECORDS)/project && signoff sim $(CONFIG) pump input_op output_op trimdac stability tail system \
+crossings:
+	$(call records_copy,crossings)
+	cd $(RECORDS)/crossings && signoff sim $(CONFIG) pump input_op output_op trimdac stability tail system \
 		--corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 
 # the tail bench's finger sum against an ammeter in the tail, on the schematic
-tail-ammeter: records-project
-	cd $(RECORDS)/project && signoff sim $(CONFIG) tail_ammeter --corner tt,slow,fast --schematic -j 3 \
+tail-ammeter:
+	$(call records_copy,tail_ammeter)
+	cd $(RECORDS)/tail_ammeter && signoff sim $(CONFIG) tail_ammeter --corner tt,slow,fast --schematic -j 3 \
 		--out build/tail_ammeter
