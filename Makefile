@@ -14,12 +14,11 @@ sim:
 signoff:
 	signoff run $(CONFIG)
 
-# Drawn layouts: layout/NAME.tcl writes build/layout/NAME.gds, and each GDS gets a picture
+# Drawn layouts: layout/NAME.tcl writes build/layout/NAME.gds. The core sources the blocks' scripts,
+# so its GDS holds them, and a block's own GDS is made only on demand (make build/layout/NAME.gds).
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
-LAYOUT_GDS := $(LAYOUT_SCRIPTS:layout/%.tcl=build/layout/%.gds)
 
-layout: $(LAYOUT_GDS)
+layout: build/layout/linebuf_core.gds
 
 build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $<
@@ -31,8 +30,7 @@ build/layout/%.png: build/layout/%.gds layout/render.py
 layout-picture: build/layout/linebuf_core.png
 	cp $< doc/linebuf_core.png
 
-# The core places the blocks' layouts, so they are drawn first.
-build/layout/linebuf_core.gds: $(filter-out build/layout/linebuf_core.gds,$(LAYOUT_GDS))
+build/layout/linebuf_core.gds: $(wildcard layout/*.tcl)
 
 # Records outside CI: power-up cases, mismatch, the crossings and the tail ammeter
 # The benches they need are not in the sign-off configuration, so we run them in a copy of the

@@ -104,44 +104,4 @@ xp2b_out_p ph2b p2b_pre vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=6 as=
 * 12/0.5: as xp2_out_p
 xp2b_out_n ph2b p2b_pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
 * 6/0.5: as xp2_out_n
-
-* wires to the pump plates
-xph1_wire ph1 vss sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
-* 60 fF: wire load estimate, the drawn output stage
-xph1b_wire ph1b vss sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
-* 60 fF: wire load estimate
-xph2_wire ph2 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-* 27 fF: wire load estimate
-xph2b_wire ph2b vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-* 27 fF: wire load estimate
-
-* internal wires, from the drawn clock
-xclk_n_wire clk_n vss sky130_fd_pr__cap_mim_m3_1 w=4.03 l=4.03
-* 35 fF: wire load estimate
-xclk_p_wire clk_p vss sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
-* 15 fF: wire load estimate
-xphase1_wire phase1 vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-* 20 fF: wire load estimate
-xphase2_wire phase2 vss sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-* 25 fF: wire load estimate
-xback1_wire back1 vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-* 40 fF: wire load estimate
-xback2_wire back2 vss sky130_fd_pr__cap_mim_m3_1 w=4.59 l=4.59
-* 45 fF: wire load estimate
-xp1_d1_wire p1_d1 vss sky130_fd_pr__cap_mim_m3_1 w=4.03 l=4.03
-* 35 fF: wire load estimate
-xp2_d1_wire p2_d1 vss sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
-* 30 fF: wire load estimate
-xp1_pre_wire p1_pre vss sky130_fd_pr__cap_mim_m3_1 w=4.03 l=4.03
-* 35 fF: wire load estimate
-xp1b_pre_wire p1b_pre vss sky130_fd_pr__cap_mim_m3_1 w=4.03 l=4.03
-* 35 fF: wire load estimate
-xp2_pre_wire p2_pre vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-* 20 fF: wire load estimate
-xp2b_pre_wire p2b_pre vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-* 20 fF: wire load estimate
-xp1_match_wire p1_match vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-* 20 fF: wire load estimate
-xp2_match_wire p2_match vss sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-* 25 fF: wire load estimate
 .ends

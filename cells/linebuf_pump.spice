@@ -80,8 +80,6 @@ xshift shift shift replica vss sky130_fd_pr__nfet_05v0_nvt w=80 l=1 nf=1 ad=40 a
 * The offset is PTAT, so a small density ratio also keeps the headroom at hot and at cold within 15 mV.
 xreplica replica replica vdd vss sky130_fd_pr__nfet_05v0_nvt w=100 l=1 nf=1 ad=50 as=50 pd=201 ps=201
 * 100/1: the follower's 12.5 nA per square, source on vdd
-xreplica_wire replica vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-* 14 fF: wire load estimate
 
 * replica rail, a native follower from vx
 xrail vx shift vr vss sky130_fd_pr__nfet_05v0_nvt w=10 l=1 nf=1 ad=5 as=5 pd=21 ps=21
@@ -122,24 +120,4 @@ xprecharge_ga vdd vdd gfly_a vss sky130_fd_pr__nfet_05v0_nvt w=1 l=1 nf=1 ad=0.5
 * 1/1: as xprecharge_a, off in operation because gfly_a never falls below vr
 xprecharge_gb vdd vdd gfly_b vss sky130_fd_pr__nfet_05v0_nvt w=1 l=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3
 * 1/1: as xprecharge_ga
-
-* bottom plates and wires
-xplate_a ph1 vss sky130_fd_pr__cap_mim_m3_1 w=10.55 l=10.55
-* 0.23 pF: metal3 plate of a 29 pF capacitor to substrate, area and fringe
-xplate_b ph1b vss sky130_fd_pr__cap_mim_m3_1 w=10.55 l=10.55
-* 0.23 pF: as xplate_a
-xplate_ga ph2 vss sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-* 25 fF: metal3 plate of a 1.8 pF capacitor
-xplate_gb ph2b vss sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-* 25 fF: as xplate_ga
-xfly_wire_a fly_a vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-* 27 fF: wire load estimate
-xfly_wire_b fly_b vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-* 27 fF: wire load estimate
-xgfly_wire_a gfly_a vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-* 20 fF: wire load estimate, from the drawn gate doubler
-xgfly_wire_b gfly_b vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-* 20 fF: wire load estimate
-xvg_wire vg vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-* 27 fF: wire load estimate, the follower gate is long
 .ends

@@ -164,6 +164,11 @@ foreach {net side} {clk 0 ph1 1 ph1b 1 ph2 1 ph2b 1 vdd 0 vss 0} {
     port make [incr index]
 }
 
-select top cell
-gds write $out/linebuf_clock.gds
-quit -noprompt
+# Written only when run alone. The core sources this script, and Magic emits the generated resistor
+# implant (86/20) only at the first GDS write of a session, so an earlier write here would drop it
+# from the core's GDS.
+if {![info exists assembling]} {
+    select top cell
+    gds write $out/linebuf_clock.gds
+    quit -noprompt
+}

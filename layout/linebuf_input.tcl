@@ -597,8 +597,13 @@ label tail c metal3
 
 # Output
 
-select top cell
-file mkdir build/layout
-gds write build/layout/linebuf_input.gds
+# Written only when run alone. The core sources this script, and Magic emits the generated resistor
+# implant (86/20) only at the first GDS write of a session, so an earlier write here would drop it
+# from the core's GDS.
 puts "linebuf_input: [grid [expr {$cell_right + 2 * $margin}]] x [grid [expr {$cell_top + 2 * $margin}]] um"
-quit -noprompt
+if {![info exists assembling]} {
+    select top cell
+    file mkdir build/layout
+    gds write build/layout/linebuf_input.gds
+    quit -noprompt
+}

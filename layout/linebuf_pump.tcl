@@ -200,6 +200,11 @@ foreach net $ports {
     port make [incr index]
 }
 
-select top cell
-gds write $out/linebuf_pump.gds
-quit -noprompt
+# Written only when run alone. The core sources this script, and Magic emits the generated resistor
+# implant (86/20) only at the first GDS write of a session, so an earlier write here would drop it
+# from the core's GDS.
+if {![info exists assembling]} {
+    select top cell
+    gds write $out/linebuf_pump.gds
+    quit -noprompt
+}
