@@ -45,31 +45,31 @@ define RECORDS_BENCHES
 [[bench]]
 name = "powerup"
 command = "python3 benches/powerup.py"
-cell = ["linebuf_core", "linebuf_input", "linebuf_output", "linebuf_trim"]
+cell = ["linebuf_core", "linebuf_output", "linebuf_trim"]
 minutes = 30
 
 [[bench]]
 name = "trimdac_mm"
 command = "python3 benches/trimdac.py"
-cell = ["linebuf_core", "linebuf_input", "linebuf_output", "linebuf_trim"]
+cell = ["linebuf_core", "linebuf_output", "linebuf_trim"]
 minutes = 20
 
 [[bench]]
 name = "tail_ammeter"
 command = "python3 benches/tail_ammeter.py"
-cell = ["linebuf_core", "linebuf_input", "linebuf_output", "linebuf_trim"]
+cell = ["linebuf_core", "linebuf_output", "linebuf_trim"]
 minutes = 20
 
 [[bench]]
 name = "system_mm"
 command = "python3 benches/system.py"
-cell = ["linebuf_core", "linebuf_input", "linebuf_output", "linebuf_trim"]
+cell = ["linebuf_core", "linebuf_output", "linebuf_trim"]
 minutes = 30
 
 [[bench]]
 name = "stability_mm"
 command = "python3 benches/stability.py"
-cell = ["linebuf_core", "linebuf_input", "linebuf_output", "linebuf_trim"]
+cell = ["linebuf_core", "linebuf_output", "linebuf_trim"]
 minutes = 30
 
 [[spec]]
