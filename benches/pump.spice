@@ -71,207 +71,86 @@ let stress_v = high + low
 
 * clock driver devices: largest terminal-pair voltage of each, at every time point
 let stress_clock_v = 0
-set stress_clock_device = none
 let stress = larger(larger(vecmax(abs(v(clk) - v(vdd))), vecmax(abs(v(clk) - v(xclock.clk_n)))), vecmax(abs(v(vdd) - v(xclock.clk_n))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xin_p
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(0 - v(clk))), vecmax(abs(0 - v(xclock.clk_n)))), vecmax(abs(v(clk) - v(xclock.clk_n))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xin_n
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(v(vdd) - v(xclock.clk_n))), vecmax(abs(v(vdd) - v(xclock.clk_p)))), vecmax(abs(v(xclock.clk_n) - v(xclock.clk_p))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xbuf_p
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(0 - v(xclock.clk_n))), vecmax(abs(0 - v(xclock.clk_p)))), vecmax(abs(v(xclock.clk_n) - v(xclock.clk_p))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xbuf_n
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(v(vdd) - v(xclock.clk_p))), vecmax(abs(v(vdd) - v(xclock.nor1_mid)))), vecmax(abs(v(xclock.clk_p) - v(xclock.nor1_mid))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xnor1_pa
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(larger(larger(larger(vecmax(abs(v(vdd) - v(xclock.back2))), vecmax(abs(v(vdd) - v(xclock.nor1_mid)))), vecmax(abs(v(vdd) - v(xclock.phase1)))), vecmax(abs(v(xclock.back2) - v(xclock.nor1_mid)))), vecmax(abs(v(xclock.back2) - v(xclock.phase1)))), vecmax(abs(v(xclock.nor1_mid) - v(xclock.phase1))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xnor1_pb
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(0 - v(xclock.clk_p))), vecmax(abs(0 - v(xclock.phase1)))), vecmax(abs(v(xclock.clk_p) - v(xclock.phase1))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xnor1_na
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(0 - v(xclock.back2))), vecmax(abs(0 - v(xclock.phase1)))), vecmax(abs(v(xclock.back2) - v(xclock.phase1))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xnor1_nb
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(v(vdd) - v(xclock.clk_n))), vecmax(abs(v(vdd) - v(xclock.nor2_mid)))), vecmax(abs(v(xclock.clk_n) - v(xclock.nor2_mid))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xnor2_pa
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(larger(larger(larger(vecmax(abs(v(vdd) - v(xclock.back1))), vecmax(abs(v(vdd) - v(xclock.nor2_mid)))), vecmax(abs(v(vdd) - v(xclock.phase2)))), vecmax(abs(v(xclock.back1) - v(xclock.nor2_mid)))), vecmax(abs(v(xclock.back1) - v(xclock.phase2)))), vecmax(abs(v(xclock.nor2_mid) - v(xclock.phase2))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xnor2_pb
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(0 - v(xclock.clk_n))), vecmax(abs(0 - v(xclock.phase2)))), vecmax(abs(v(xclock.clk_n) - v(xclock.phase2))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xnor2_na
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(0 - v(xclock.back1))), vecmax(abs(0 - v(xclock.phase2)))), vecmax(abs(v(xclock.back1) - v(xclock.phase2))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xnor2_nb
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(v(vdd) - v(xclock.p1_d1))), vecmax(abs(v(vdd) - v(xclock.phase1)))), vecmax(abs(v(xclock.p1_d1) - v(xclock.phase1))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xd1a_p
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(0 - v(xclock.p1_d1))), vecmax(abs(0 - v(xclock.phase1)))), vecmax(abs(v(xclock.p1_d1) - v(xclock.phase1))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xd1a_n
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(v(vdd) - v(xclock.back1))), vecmax(abs(v(vdd) - v(xclock.p1_d1)))), vecmax(abs(v(xclock.back1) - v(xclock.p1_d1))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xd1b_p
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(0 - v(xclock.back1))), vecmax(abs(0 - v(xclock.p1_d1)))), vecmax(abs(v(xclock.back1) - v(xclock.p1_d1))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xd1b_n
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(v(vdd) - v(xclock.back1))), vecmax(abs(v(vdd) - v(xclock.p1_pre)))), vecmax(abs(v(xclock.back1) - v(xclock.p1_pre))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xp1_pre_p
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(0 - v(xclock.back1))), vecmax(abs(0 - v(xclock.p1_pre)))), vecmax(abs(v(xclock.back1) - v(xclock.p1_pre))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xp1_pre_n
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(v(ph1) - v(vdd))), vecmax(abs(v(ph1) - v(xclock.p1_pre)))), vecmax(abs(v(vdd) - v(xclock.p1_pre))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xp1_out_p
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(0 - v(ph1))), vecmax(abs(0 - v(xclock.p1_pre)))), vecmax(abs(v(ph1) - v(xclock.p1_pre))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xp1_out_n
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(larger(larger(larger(vecmax(abs(0 - v(vdd))), vecmax(abs(0 - v(xclock.p1_d1)))), vecmax(abs(0 - v(xclock.p1_match)))), vecmax(abs(v(vdd) - v(xclock.p1_d1)))), vecmax(abs(v(vdd) - v(xclock.p1_match)))), vecmax(abs(v(xclock.p1_d1) - v(xclock.p1_match))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xp1_pass_n
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(larger(larger(larger(vecmax(abs(0 - v(vdd))), vecmax(abs(0 - v(xclock.p1_d1)))), vecmax(abs(0 - v(xclock.p1_match)))), vecmax(abs(v(vdd) - v(xclock.p1_d1)))), vecmax(abs(v(vdd) - v(xclock.p1_match)))), vecmax(abs(v(xclock.p1_d1) - v(xclock.p1_match))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xp1_pass_p
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(v(vdd) - v(xclock.p1_match))), vecmax(abs(v(vdd) - v(xclock.p1b_pre)))), vecmax(abs(v(xclock.p1_match) - v(xclock.p1b_pre))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xp1b_pre_p
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(0 - v(xclock.p1_match))), vecmax(abs(0 - v(xclock.p1b_pre)))), vecmax(abs(v(xclock.p1_match) - v(xclock.p1b_pre))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xp1b_pre_n
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(v(ph1b) - v(vdd))), vecmax(abs(v(ph1b) - v(xclock.p1b_pre)))), vecmax(abs(v(vdd) - v(xclock.p1b_pre))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xp1b_out_p
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(0 - v(ph1b))), vecmax(abs(0 - v(xclock.p1b_pre)))), vecmax(abs(v(ph1b) - v(xclock.p1b_pre))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xp1b_out_n
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(v(vdd) - v(xclock.p2_d1))), vecmax(abs(v(vdd) - v(xclock.phase2)))), vecmax(abs(v(xclock.p2_d1) - v(xclock.phase2))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xd2a_p
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(0 - v(xclock.p2_d1))), vecmax(abs(0 - v(xclock.phase2)))), vecmax(abs(v(xclock.p2_d1) - v(xclock.phase2))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xd2a_n
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(v(vdd) - v(xclock.back2))), vecmax(abs(v(vdd) - v(xclock.p2_d1)))), vecmax(abs(v(xclock.back2) - v(xclock.p2_d1))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xd2b_p
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(0 - v(xclock.back2))), vecmax(abs(0 - v(xclock.p2_d1)))), vecmax(abs(v(xclock.back2) - v(xclock.p2_d1))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xd2b_n
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(v(vdd) - v(xclock.back2))), vecmax(abs(v(vdd) - v(xclock.p2_pre)))), vecmax(abs(v(xclock.back2) - v(xclock.p2_pre))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xp2_pre_p
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(0 - v(xclock.back2))), vecmax(abs(0 - v(xclock.p2_pre)))), vecmax(abs(v(xclock.back2) - v(xclock.p2_pre))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xp2_pre_n
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(v(ph2) - v(vdd))), vecmax(abs(v(ph2) - v(xclock.p2_pre)))), vecmax(abs(v(vdd) - v(xclock.p2_pre))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xp2_out_p
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(0 - v(ph2))), vecmax(abs(0 - v(xclock.p2_pre)))), vecmax(abs(v(ph2) - v(xclock.p2_pre))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xp2_out_n
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(larger(larger(larger(vecmax(abs(0 - v(vdd))), vecmax(abs(0 - v(xclock.p2_d1)))), vecmax(abs(0 - v(xclock.p2_match)))), vecmax(abs(v(vdd) - v(xclock.p2_d1)))), vecmax(abs(v(vdd) - v(xclock.p2_match)))), vecmax(abs(v(xclock.p2_d1) - v(xclock.p2_match))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xp2_pass_n
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(larger(larger(larger(vecmax(abs(0 - v(vdd))), vecmax(abs(0 - v(xclock.p2_d1)))), vecmax(abs(0 - v(xclock.p2_match)))), vecmax(abs(v(vdd) - v(xclock.p2_d1)))), vecmax(abs(v(vdd) - v(xclock.p2_match)))), vecmax(abs(v(xclock.p2_d1) - v(xclock.p2_match))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xp2_pass_p
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(v(vdd) - v(xclock.p2_match))), vecmax(abs(v(vdd) - v(xclock.p2b_pre)))), vecmax(abs(v(xclock.p2_match) - v(xclock.p2b_pre))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xp2b_pre_p
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(0 - v(xclock.p2_match))), vecmax(abs(0 - v(xclock.p2b_pre)))), vecmax(abs(v(xclock.p2_match) - v(xclock.p2b_pre))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xp2b_pre_n
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(v(ph2b) - v(vdd))), vecmax(abs(v(ph2b) - v(xclock.p2b_pre)))), vecmax(abs(v(vdd) - v(xclock.p2b_pre))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xp2b_out_p
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 let stress = larger(larger(vecmax(abs(0 - v(ph2b))), vecmax(abs(0 - v(xclock.p2b_pre)))), vecmax(abs(v(ph2b) - v(xclock.p2b_pre))))
-if stress > stress_clock_v
-  let stress_clock_v = stress
-  set stress_clock_device = xp2b_out_n
-end
+let stress_clock_v = larger(stress_clock_v, stress)
 
 echo "headroom_v = $&headroom_v"
 echo "ripple_mvpp = $&ripple_mvpp"
@@ -279,6 +158,5 @@ echo "settle_us = $&settle_us"
 echo "idd_ua = $&idd_ua"
 echo "stress_v = $&stress_v"
 echo "stress_clock_v = $&stress_clock_v"
-echo "stress_clock_device = $stress_clock_device"
 .endc
 .end
