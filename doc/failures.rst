@@ -302,3 +302,31 @@ gates are on ``inp``, so it sees the fingers' own Vsd at every input level, and 
 from the replica's drain. The tail bench now reads 0.06 % at slow, 0.002 % at tt and 0.48 % at fast. The
 replica's gates first sat on ``inn``, which put the injected test signal of the loop-gain bench into the
 tail and cost 1.2 degrees of phase margin at fast; on ``inp`` they cost none.
+
+Tail replica raised the 100 kHz tone's second harmonic
+------------------------------------------------------
+Case: with the tail's pair replica at the pair's own density (eight fingers of W = 50), the 100 kHz tone
+of the ``system`` bench read -62.9 dB at fast, against -71.4 dB with the old diode reference, almost all
+of it second harmonic (-63.0 dB).
+
+Cause: the replica's source node (tref) follows the input, and at the pair's density it carries about as
+much junction capacitance per microamp as the tail node, but in the 4.2 uA reference branch, which the
+tail mirrors five times over. The charge it takes ripples the tail current at the tone's frequency, and
+the pair's gm, moved by that ripple, multiplies the 8 mV of error voltage the loop needs at 100 kHz.
+
+Fix: the replica is two fingers (four times the pair's density). Scratch ``system`` runs at fast gave
+-62.5 dB with the eight fingers' gates on ``inn``, -70.8 dB with one finger (but a 2.6 % tail change at
+slow) and -69.5 dB with two fingers, which keep the tail change at 1.19 % at slow.
+
+Core GDS lost the resistor implant
+----------------------------------
+Case: the first LVS of the assembled core found the eight ``res_high_po_0p35`` segments extracted as
+``res_generic_po``, although the input stage alone matched.
+
+Cause: Magic writes the generated resistor implant layer (86/20) only at the first GDS write of a session.
+The block scripts each wrote their own GDS before the core script wrote the core's, so the core's GDS had
+no implant over the resistor. A scratch session that wrote a wrapper cell first and the input stage second
+showed the same loss on the second write.
+
+Fix: the block scripts write their GDS only when run alone, and the core script writes the one GDS of its
+session.
