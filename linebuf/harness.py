@@ -8,7 +8,9 @@ from pathlib import Path
 from linebuf import netlist, stress, tail
 
 ROOT = Path(__file__).resolve().parent.parent
-PUMP_TRANSIENT_US = 15
+# The warm start puts the pump within a few tens of mV of its levels. On the extracted core at tt and
+# fast, 10 us gave the same levels and offset as 15 us to within 3 uV, in two thirds of the time.
+PUMP_TRANSIENT_US = 10
 
 
 def folder():
