@@ -14,8 +14,8 @@ sim:
 signoff:
 	signoff run $(CONFIG)
 
-# Drawn layouts: layout/NAME.tcl writes build/layout/NAME.gds. The core sources the blocks' scripts,
-# so its GDS holds them, and a block's own GDS is made only on demand (make build/layout/NAME.gds).
+# Drawn layouts: the core's script sources the blocks' scripts, so its GDS holds them. Run alone, a
+# block's script writes its own GDS (make build/layout/linebuf_pump.gds writes the clock driver's too).
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/linebuf_core.gds

@@ -7,7 +7,7 @@
 # gap under the clock driver, and its bottom ports run on to the core's bottom edge.
 
 set assembling 1
-foreach block {linebuf_clock linebuf_pump linebuf_input} {
+foreach block {linebuf_pump linebuf_input} {
     source [file join [file dirname [info script]] $block.tcl]
 }
 

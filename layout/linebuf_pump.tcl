@@ -1,16 +1,16 @@
-# Line buffer charge pump on the kit's device generators
+# Line buffer charge pump and its clock driver on the kit's device generators
 #
 # The transistors stand in one row on the left, their diffusion tops on y = 0, and the MIM
 # capacitors in arrays of equal units on the right, their top edges just under y = 0. Above both
 # runs a channel of metal2 tracks, one a net. Every terminal rises to its track on a metal3 stub,
 # and no two stubs share a column. Each capacitor's bottom plate is one metal3 sheet under its
 # units, and the top plates join in columns and then on a metal4 strip above the array.
+#
+# The clock driver is drawn first, in the same manner: one row of transistors under a channel whose
+# phase and supply tracks sit at the pump's track heights, so that the two cells face each other.
 
 set out build/layout
 file mkdir $out
-load linebuf_pump -silent
-snap internal
-box 0 0 0 0
 
 proc rect {layer x1 y1 x2 y2} {
     box [expr min($x1, $x2)]um [expr min($y1, $y2)]um [expr max($x1, $x2)]um [expr max($y1, $y2)]um
@@ -113,6 +113,108 @@ proc capacitor {name size count rows left top_net bottom_net} {
     return $right
 }
 
+# Clock driver
+
+load linebuf_clock -silent
+snap internal
+box 0 0 0 0
+
+# Transistors in signal order, each stage's PMOS beside its NMOS so that the tracks stay short:
+# name, type, length, finger width, fingers, drain, gate, source, body
+set transistors {
+    xin_p      pfet_g5v0d10v5 0.5 1.5  1  clk_n    clk      vdd      vdd
+    xin_n      nfet_g5v0d10v5 0.5 0.75 1  clk_n    clk      vss      vss
+    xbuf_p     pfet_g5v0d10v5 0.5 1.5  1  clk_p    clk_n    vdd      vdd
+    xbuf_n     nfet_g5v0d10v5 0.5 0.75 1  clk_p    clk_n    vss      vss
+    xnor1_pa   pfet_g5v0d10v5 0.5 3    1  nor1_mid clk_p    vdd      vdd
+    xnor1_pb   pfet_g5v0d10v5 0.5 3    1  phase1   back2    nor1_mid vdd
+    xnor1_na   nfet_g5v0d10v5 0.5 0.75 1  phase1   clk_p    vss      vss
+    xnor1_nb   nfet_g5v0d10v5 0.5 0.75 1  phase1   back2    vss      vss
+    xd1a_p     pfet_g5v0d10v5 0.5 3    1  p1_d1    phase1   vdd      vdd
+    xd1a_n     nfet_g5v0d10v5 0.5 1.5  1  p1_d1    phase1   vss      vss
+    xd1b_p     pfet_g5v0d10v5 0.5 3.9  1  back1    p1_d1    vdd      vdd
+    xd1b_n     nfet_g5v0d10v5 0.5 1.95 1  back1    p1_d1    vss      vss
+    xp1_pre_p  pfet_g5v0d10v5 0.5 5    1  p1_pre   back1    vdd      vdd
+    xp1_pre_n  nfet_g5v0d10v5 0.5 2.5  1  p1_pre   back1    vss      vss
+    xp1_out_p  pfet_g5v0d10v5 0.5 5    12 ph1      p1_pre   vdd      vdd
+    xp1_out_n  nfet_g5v0d10v5 0.5 5    6  ph1      p1_pre   vss      vss
+    xp1_pass_n nfet_g5v0d10v5 0.5 0.75 1  p1_d1    vdd      p1_match vss
+    xp1_pass_p pfet_g5v0d10v5 0.5 6    1  p1_d1    vss      p1_match vdd
+    xp1b_pre_p pfet_g5v0d10v5 0.5 5    1  p1b_pre  p1_match vdd      vdd
+    xp1b_pre_n nfet_g5v0d10v5 0.5 2.5  1  p1b_pre  p1_match vss      vss
+    xp1b_out_p pfet_g5v0d10v5 0.5 5    12 ph1b     p1b_pre  vdd      vdd
+    xp1b_out_n nfet_g5v0d10v5 0.5 5    6  ph1b     p1b_pre  vss      vss
+    xnor2_pa   pfet_g5v0d10v5 0.5 3    1  nor2_mid clk_n    vdd      vdd
+    xnor2_pb   pfet_g5v0d10v5 0.5 3    1  phase2   back1    nor2_mid vdd
+    xnor2_na   nfet_g5v0d10v5 0.5 0.75 1  phase2   clk_n    vss      vss
+    xnor2_nb   nfet_g5v0d10v5 0.5 0.75 1  phase2   back1    vss      vss
+    xd2a_p     pfet_g5v0d10v5 0.5 3    1  p2_d1    phase2   vdd      vdd
+    xd2a_n     nfet_g5v0d10v5 0.5 1.5  1  p2_d1    phase2   vss      vss
+    xd2b_p     pfet_g5v0d10v5 0.5 4.2  1  back2    p2_d1    vdd      vdd
+    xd2b_n     nfet_g5v0d10v5 0.5 2.1  1  back2    p2_d1    vss      vss
+    xp2_pre_p  pfet_g5v0d10v5 0.5 4    1  p2_pre   back2    vdd      vdd
+    xp2_pre_n  nfet_g5v0d10v5 0.5 2    1  p2_pre   back2    vss      vss
+    xp2_out_p  pfet_g5v0d10v5 0.5 12   1  ph2      p2_pre   vdd      vdd
+    xp2_out_n  nfet_g5v0d10v5 0.5 6    1  ph2      p2_pre   vss      vss
+    xp2_pass_n nfet_g5v0d10v5 0.5 0.5  1  p2_d1    vdd      p2_match vss
+    xp2_pass_p pfet_g5v0d10v5 0.5 8    1  p2_d1    vss      p2_match vdd
+    xp2b_pre_p pfet_g5v0d10v5 0.5 4    1  p2b_pre  p2_match vdd      vdd
+    xp2b_pre_n nfet_g5v0d10v5 0.5 2    1  p2b_pre  p2_match vss      vss
+    xp2b_out_p pfet_g5v0d10v5 0.5 12   1  ph2b     p2b_pre  vdd      vdd
+    xp2b_out_n nfet_g5v0d10v5 0.5 6    1  ph2b     p2b_pre  vss      vss
+}
+
+# Channel, one metal2 track a net, in slots at the pitch of the pump's channel so that ph1, ph1b,
+# ph2, ph2b, vss and vdd meet the pump's tracks when the two cells abut. The other nets take the
+# free slots at 0.4 um.
+set slots {
+    p1_d1 2  p2_d1 2  ph1 2  ph1b 2  ph2 0.4  clk_n 0.4  clk_p 0.4  phase1 0.4  ph2b 0.4
+    phase2 1  vss 2  back1 0.4  back2 0.4  p1_pre 0.4  p1b_pre 0.4  p2_pre 0.4  p2b_pre 0.4  vdd 1
+    p1_match 0.4  p2_match 0.4  nor1_mid 0.4  nor2_mid 0.4  clk 0.4
+}
+set nets {}
+set y 3
+foreach {net slot} $slots {
+    set width [expr {$net in {ph1 ph1b ph2 ph2b vss vdd} ? $slot : 0.4}]
+    set track($net) [list [expr $y + $slot / 2.0] $width]
+    set y [expr $y + $slot + 0.5]
+    lappend nets $net
+}
+
+# a well gap wherever the device type changes
+set left 1
+set previous ""
+foreach {name type l width nf drain gate source body} $transistors {
+    if {$previous ne "" && $type ne $previous} {set left [expr $left + 2.5]}
+    set left [device $name $type $l $width $nf $left $drain $gate $source $body]
+    set previous $type
+}
+set right [expr $left + 1]
+
+# Each track spans its own stubs only, and a port's track runs on to its edge: the clock to the
+# left, the phases to the right, and the supplies to both.
+foreach net $nets {
+    lassign $track($net) centre width
+    set start [expr {$net in {clk vdd vss} ? 0 : [tcl::mathfunc::min {*}$span($net)] - 1}]
+    set end [expr {$net in {ph1 ph1b ph2 ph2b vdd vss} ? $right : [tcl::mathfunc::max {*}$span($net)] + 1}]
+    rect m2 $start [expr $centre - $width / 2.0] $end [expr $centre + $width / 2.0]
+}
+set index 0
+foreach {net side} {clk 0 ph1 1 ph1b 1 ph2 1 ph2b 1 vdd 0 vss 0} {
+    lassign $track($net) centre width
+    set x [expr $side ? $right - 0.4 : 0]
+    rect m2 $x [expr $centre - $width / 2.0] [expr $x + 0.4] [expr $centre + $width / 2.0]
+    label $net c m2
+    port make [incr index]
+}
+
+# Charge pump
+
+load linebuf_pump -silent
+snap internal
+box 0 0 0 0
+array unset span
+
 # transistors: name, type, length, finger width, fingers, drain, gate, source, body
 # in groups that share a well or a kind, the gate doubler last so that it sits by its capacitors
 set native {
@@ -204,7 +306,10 @@ foreach net $ports {
 # implant (86/20) only at the first GDS write of a session, so an earlier write here would drop it
 # from the core's GDS.
 if {![info exists assembling]} {
-    select top cell
-    gds write $out/linebuf_pump.gds
+    foreach cell {linebuf_clock linebuf_pump} {
+        load $cell -silent
+        select top cell
+        gds write $out/$cell.gds
+    }
     quit -noprompt
 }
