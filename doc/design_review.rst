@@ -3,10 +3,12 @@ Design review
 
 The plan was reviewed once before any circuit was drawn, by reading and by hand calculation from the
 kit's model cards. Nothing was simulated in the review. A second reading of the plan later added four
-cases (S1 to S4). The table keeps each failing case, its fix and the run that covers it. The last
-column gives what that run printed on the schematic, from the CI run of ``signoff run`` on this
-revision unless it names a block bench or the records outside CI. A case whose run does not exist yet is
-on the pending list.
+cases (S1 to S4), and a review of the first landing, with all five blocks on the schematic, added six
+more (T1 to T6). The table keeps each failing case, its fix and the run that covers it. The last column
+gives what that run printed in the CI run of ``signoff run`` on this revision, where every bench of the
+whole buffer simulates the extracted core with the output stage and trim DAC on the schematic, unless it
+names a block bench or the Records outside CI, which give each run's commit. A case
+whose run does not exist yet is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -23,31 +25,31 @@ on the pending list.
      - serious
      - Plan on about 240 uS (W/L about 1000), set the Miller capacitance and the DAC unit current from measured gm1.
      - ``input_op`` bench, ``stability``, ``trimdac``
-     - passes: gm1 229 uS at tt, 27 C (197 at 85 C, 279 at -40 C); UGB 6.0 to 7.2 MHz; step 0.554 to 0.577 mV
+     - passes: gm1 239 uS at tt, 27 C with the 21 uA tail (``input_op``); lowest UGB 6.09 MHz at fast; step 0.558 to 0.569 mV
    * - R2
      - Vddx is short at slow, 1.62 V, -40 C when both doublers run from Vdd.
      - serious
      - The gate doubler runs from a replica rail Vr, so Vg tracks the follower's own Vgs.
      - ``system`` (headroom, follower Vds), ``tail``, ``transfer`` and ``main`` at slow
-     - passes: Vddx - Vdd 1.311 V at slow; tail change 2.3 %; deviation 2.3 uV; THD -65.9 dB
+     - passes: Vddx - Vdd 1.346 V at slow; tail change 0.63 %; deviation 1.1 uV; THD -72.0 dB
    * - R3
      - The native follower leaves saturation at fast and hot, so Vx ripple reaches Vddx.
      - serious
      - The replica rail holds the follower's Vds near 0.25 V at every corner.
      - ``system`` ripple at every corner, ``pump`` bench at ff, 1.62 V, 85 C
-     - passes: ripple 1.26 to 1.65 mV pp; follower Vds 0.220 V and ripple 1.56 mV at ff, 1.62 V, 85 C (``pump`` bench, with the first clock driver)
+     - passes: ripple 0.65 to 1.13 mV pp; at ff, 1.62 V, 85 C the follower's Vds is 0.204 V and the ripple 0.55 mV (``pump`` bench in the crossing records, schematic)
    * - R4
      - The trim window is 0.533 to 0.600 mV a step, and a plain search can stop a full step from zero.
      - serious
      - Step centred at 0.567 mV, last search move keeps the better of the two bracketing codes, large unit sinks.
      - ``trimdac``, unit tests of the search
-     - passes at the three corners in ``trimdac`` (0.554 to 0.577 mV, range 8.27 to 8.61 mV) and in the unit tests; over 8 mismatch samples the step is 0.564 to 0.595 mV and the range 8.27 to 8.73 mV, after the reference chain was enlarged (records outside CI)
+     - passes at the three corners in ``trimdac`` (0.558 to 0.569 mV, range 8.32 to 8.49 mV) and in the unit tests; over 8 mismatch samples the step is 0.566 to 0.589 mV and the range 8.17 to 8.73 mV (records outside CI, schematic)
    * - R5
      - 1.8 V devices on the folding nodes can see Vddx during power-up.
      - serious
      - Every device on a pair drain is a 5 V part, and an own row holds every 1.8 V device to 1.98 V.
      - ``system`` (``stress_v``, ``stress_1v8_v``)
-     - passes: 5 V devices at most 4.08 V, 1.8 V devices at most 1.89 V, after the clock driver and the trim bit drivers became 5 V parts; power-up with the clock 20 us late or the bias 10 us late recovers to the same state with no latch, and with the clock stopped the 5 V devices stay under 2 V (records outside CI)
+     - passes: 5 V devices at most 4.13 V, 1.8 V devices at most 1.89 V, over every device of the extracted core; power-up with the clock late, stopped or the bias late in the records outside CI
    * - R6
      - The folded NMOS output node cannot hold its 5 V sink and cascode under a 1.8 V output device.
      - serious
@@ -65,37 +67,37 @@ on the pending list.
      - moderate
      - ``tail`` finds the fingers by their nets and fails on a wrong count.
      - ``tail`` and its unit tests
-     - passes: 4 fingers found, change 1.2 to 2.3 %; the finder's tests pass. The run against an ammeter in the tail was not made
+     - passes: 5 fingers found in the extracted core, change 0.04 to 0.63 %; the finder's tests pass; the fingers' sum matches an ammeter in the tail (records outside CI, schematic)
    * - R9
      - CI over its CPU budget with a whole-circuit transient for every search decision.
      - moderate
      - Search decisions on operating points with the doubler outputs held, faults on short benches.
      - CPU minutes of each bench in the README
-     - passes: about 116 CPU minutes for the whole CI run, per bench in the README
+     - passes: the CPU minutes of each bench are in the README
    * - R10
      - A large follower couples Vx ripple onto its gate.
      - moderate
      - Gate buffer of 10 pF or more.
      - ``system`` ripple
-     - passes: ripple at most 1.65 mV pp
+     - passes: ripple at most 1.13 mV pp
    * - R11
      - With an offset VT of 0.25 V the follower's Vds is 0.36 V at slow and Vddx too low.
      - serious
      - VT of 0.10 to 0.13 V, for a follower Vds of 0.21 to 0.26 V.
      - ``pump`` and ``system`` figures at every corner
-     - follower Vds 0.195 V at slow, 0.224 V at tt, 0.241 V at fast: inside 0.15 to 0.35 V, and 15 mV under the 0.21 V aim at slow
+     - follower Vds 0.206 V at slow, 0.235 V at tt, 0.256 V at fast, inside 0.15 to 0.35 V; 0.19 to 0.21 V at the low-supply crossings (records outside CI)
    * - R12
      - A microamp-fed rail makes the gate doubler's start-up too slow.
      - moderate
      - Vr is driven by a native follower from Vx with a small sink.
      - ``startup`` at slow
-     - passes: start-up 4.6 to 5.7 us; with the bias 10 us late Vddx settles 3 us after the bias arrives (records outside CI)
+     - passes: start-up 4.0 to 5.2 us; bias 10 us late in the records outside CI
    * - R13
      - The replica's nets sit above 1.98 V at fast.
      - moderate
      - 5 V parts on Vr and on the replica's gate and source.
      - ``stress_1v8_v`` at tt and fast
-     - passes at tt (1.73 V); the worst 1.8 V devices at fast were in the clock driver, not on the replica's nets
+     - passes at tt (1.72 V); the clock driver is built from 5 V parts, and the worst 1.8 V device is 1.89 V at fast
    * - S1
      - A trim correction scales with 1/gm1 while the threshold offset does not, so a trimmed part with a 4 mV
        pair offset can bow by about 100 uV near the top of the range.
@@ -121,3 +123,39 @@ on the pending list.
      - The spur is the largest output line among 10 MHz and its harmonics through 20 MHz, in model and transient.
      - ``linebuf.spectrum`` tests, ``system`` (``spur_dbv``), model bench
      - held; fixed in the measurement (``spur_dbv`` takes the largest of the 10 and 20 MHz lines, both orders tested). The system bench finds the 20 MHz line largest (-82 to -84 dBV); the model is not built yet
+   * - T1
+     - The loop was broken at mid-supply only. With the break at 0.15 V, mid-supply and Vdd - 0.15 V, fast gave 4.83 MHz of UGB at Vdd - 0.15 V and 58.2 deg at mid-supply, slow 7.8 dB of gain margin, and ss, 1.62 V, -40 C with res and cap low 49.5 deg.
+     - serious
+     - ``stability`` breaks the loop at all three levels and reports the worst phase margin, the lowest UGB and every level's gain margin and 1 kHz loop gain, read by ``linebuf.loop``. The output stage's class-AB loops were balanced and their idle current raised, the output PMOS widened to 23 fingers, and the Miller capacitors (2.0 and 2.4 pF) and nulling resistors reset for the 21 uA tail.
+     - ``stability`` (rows ``phase_margin``, ``ugb``), crossing records
+     - held but for 0.1 dB: on the schematic at least 60.1 deg and 5.55 MHz over the corners and crossings, and 9.9 dB of gain margin at slow, 0.15 V (records outside CI); on the extracted core 68.6 deg, 6.09 MHz and 9.9 dB at the sign-off corners and 61.0 deg, 5.47 MHz and 11.4 dB at the crossings
+   * - T2
+     - Vddx - Vdd was 1.27 V at ff, 1.62 V, 85 C and 1.311 V at slow, with the drawn pump still to lose some to plate and wire load.
+     - serious
+     - Drain doubler flying capacitors of 29 pF and plate drivers twice as wide, a smaller replica offset, larger gate and Vddx buffers, and a clock driver retimed for its drawn wire loads.
+     - ``system`` (``headroom_v``, stretch row ``vddx_headroom``), crossing records
+     - held on the schematic: at least 1.338 V at every corner and crossing; on the extracted core 1.346 V at slow and 1.323 to 1.342 V at the low-supply crossings, under the 1.33 V target and over the specification's 1.3 V
+   * - T3
+     - The tail current changed by 2.26 % at slow against 3 %, and a drawn core can only add to it.
+     - moderate
+     - The tail's reference finger is no longer a diode: its drain sits under a two-finger replica of the pair with its gates on ``inp``, so it sees the fingers' own Vsd at every input level. A longer or wider tail did not help (Design failures, tail current).
+     - ``tail`` (row ``tail_current``), crossing records
+     - passes: at most 0.56 % on the schematic and 0.74 % on the extracted core over the corners and crossings
+   * - T4
+     - Over eight samples the trim step reached 0.595 mV against 0.6 mV, because gm1 follows a single W = 2, L = 2 tail reference.
+     - moderate
+     - The tail reference is four strings of four W = 2, L = 2 devices, the trim reference's shape, and the unit current was re-centred for the 21 uA tail (``xpset`` 18.3 um).
+     - ``trimdac``, mismatch records
+     - passes: 0.558 to 0.569 mV at the three corners; 0.566 to 0.589 mV and a range of 8.17 to 8.73 mV over the eight samples (records outside CI, schematic)
+   * - T5
+     - The output stage, which stays schematic, had no estimated wire loads.
+     - moderate
+     - Wire loads on ``iout_p``, ``iout_n`` (27 fF), ``gatep`` (40 fF), the Miller nodes (14 fF) and ``out`` (54 fF and 36 fF of plates).
+     - every whole-buffer bench
+     - fixed in the schematic
+   * - T6
+     - Device stress, the held doubler sources and the planted pump fault acted on the schematic's names and files, so with the core extracted they would judge what is not simulated. The ammeter run of R8 was still open.
+     - serious
+     - ``system`` became a command bench that reads the devices from the netlist it simulates and fails unless every model's gate width matches the schematic's; the held sources fail where the core has no net ``vx`` or ``vg``; the pump fault patches the pump's schematic and layout script alike; the tail finder reads flattened extraction names and keeps a subcircuit's first definition, as ngspice does.
+     - ``system`` (``stress_devices``), unit tests, the planted fault, tail ammeter record
+     - passes: 455 extracted devices judged; the planted fault fails ``main_typ`` on the extracted core; the tail finder finds five fingers in the extraction; fingers and ammeter agree within 2.5 ppm (records outside CI)

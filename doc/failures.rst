@@ -286,6 +286,14 @@ two res-and-cap crossings gave 59.8 deg, 5.46 MHz and 10.45 dB at 9.0 kOhm and 6
 Vdd - 0.15 V) and 10.1 dB (slow, 0.15 V), so the three targets hold, each by a small margin
 (``stability`` runs in the records copy).
 
+The tail replica was then cut to two fingers. On that schematic (commit 2d2fa89) the crossings give at
+least 60.1 deg and 5.55 MHz, but slow gives 9.9 dB of gain margin at 0.15 V. At 9.25 kOhm the same runs
+gave 10.06 dB at slow and 5.52 MHz at the hot crossing with res and cap high, but 59.93 deg at the cold
+one with res and cap low. The three targets cannot all be held with this output stage and folding pole:
+each is now within 0.1 of its target, and the resistor stays at 9.45 kOhm, which keeps the phase margin
+and the UGB. The specification's 55 deg and 5 MHz hold with room at every corner and crossing, on the
+schematic and on the extracted core.
+
 Tail current falls near the top of the input range at slow
 -----------------------------------------------------------
 Case: at slow (ss, 1.62 V, -40 C) the tail current fell by 2.26 % between a mid-supply input and

@@ -1,423 +1,452 @@
 Records outside CI
 ==================
 
-The input pair of the buffer only works once the charge pump has lifted Vddx above Vdd, and the pump
-needs both the 10 MHz clock and the 10 uA bias to get there. The sign-off benches start both together
-with the supply. The records below show what happens when they do not, and how far the trim step
-spreads over mismatch. They are schematic runs made with ``signoff sim`` outside CI, and they cover the
-power-up cases of items R5 and R12 of the design review and the mismatch record of its item R4.
+These runs are too long or too many for CI, or they need corners that the sign-off configuration must
+not carry. Each runs in a copy of the committed project under ``build/records/``, made by the Makefile
+target that repeats it, with the benches, rows and crossing corners of the Makefile appended to the
+copy's configuration and the layout built. Every figure below names the commit of that copy. A run on
+the extracted core simulates the core's capacitance-only extraction with the output stage and trim DAC
+on the schematic, as CI does; a run on the schematic simulates every block from its schematic, with the
+estimated wire loads that the core carried before it was drawn.
 
-Every run here was made on commit ad97700 (the clock driver built from 5 V devices), in a copy of the
-committed project whose configuration has the entries listed under `Configuration`_ appended. The next
-commit, 25a14ac, builds the trim bit drivers from 5 V devices as well. Those drivers carry the largest
-1.8 V figure in every power-up case below, so the 1.8 V rows describe ad97700 only and must be run
-again for later revisions. ``make powerup`` and ``make trimdac-mismatch`` make that copy under
-``build/records`` and repeat the runs. The commands below are given as they were run in the copy, from
-its root.
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Runs
+   * - ``make crossings``
+     - each block's shortest bench at the four crossings (below)
+   * - ``make mismatch``
+     - trim DAC, whole buffer and loop gain over the eight fixed-seed mismatch samples at tt
+   * - ``make powerup``
+     - power-up with the clock on time, 20 us late and stopped, and with the bias 10 us late
+   * - ``make tail-ammeter``
+     - the tail bench's finger sum against an ammeter in the tail
+
+Crossings
+---------
+
+The sign-off corners pair the slow process with low supply and cold, and the fast one with high supply
+and hot. The crossings are the other ends of the specification's ranges:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ``cold``
+     - ss
+     - 1.62 V
+     - -40 C
+     - typical
+   * - ``hot_low``
+     - ff
+     - 1.62 V
+     - 85 C
+     - typical
+   * - ``hot_low_rc_high``
+     - ff
+     - 1.62 V
+     - 85 C
+     - high
+   * - ``cold_rc_low``
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+
+Every block's shortest bench ran at each crossing: ``pump`` (pump and clock driver alone), ``input_op``,
+``output_op``, ``trimdac``, ``stability``, ``tail`` and ``system`` (the whole buffer). The first set ran on
+the schematic of commit 2d2fa89, before the core was drawn, and every row of the specification holds
+there. The design targets of the review of the first landing hold too, but for the gain margin (below):
+Vddx - Vdd at least 1.33 V, the tail current within 2 %, and the loop at least 60 deg and 5.5 MHz at all
+three input levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``cold``
+     - ``hot_low``
+     - ``hot_low_rc_high``
+     - ``cold_rc_low``
+   * - Phase margin, worst level (deg)
+     - 68.0
+     - 74.0
+     - 81.1
+     - 60.1
+   * - UGB, lowest level (MHz)
+     - 8.90
+     - 5.76
+     - 5.55
+     - 9.14
+   * - Gain margin, worst level (dB)
+     - 11.4
+     - 13.6
+     - 12.1
+     - 12.6
+   * - Tail current change (%)
+     - 0.55
+     - 0.05
+     - 0.05
+     - 0.56
+   * - Trim step (mV)
+     - 0.568
+     - 0.561
+     - 0.561
+     - 0.566
+   * - Trim range (mV)
+     - 8.47
+     - 8.36
+     - 8.37
+     - 8.44
+   * - Vddx - Vdd (V)
+     - 1.354
+     - 1.338
+     - 1.339
+     - 1.354
+   * - Follower Vds (V)
+     - 0.199
+     - 0.203
+     - 0.207
+     - 0.194
+   * - Vddx ripple (mV pp)
+     - 1.06
+     - 0.50
+     - 0.40
+     - 1.12
+   * - Start-up (us)
+     - 4.9
+     - 3.9
+     - 4.1
+     - 4.8
+   * - Quiescent current (mA)
+     - 0.328
+     - 0.443
+     - 0.445
+     - 0.327
+   * - THD, 100 kHz tone (dB)
+     - -72.4
+     - -69.0
+     - -68.2
+     - -73.2
+   * - Largest 10 or 20 MHz output line (dBV)
+     - -85.6
+     - -88.3
+     - -88.8
+     - -85.4
+   * - Largest 5 V device voltage (V)
+     - 3.61
+     - 3.38
+     - 3.37
+     - 3.62
+   * - Largest 1.8 V device voltage (V)
+     - 1.571
+     - 1.549
+     - 1.549
+     - 1.571
+   * - Pump alone: Vddx - Vdd (V)
+     - 1.353
+     - 1.340
+     - 1.341
+     - 1.353
+   * - Pump alone: ripple (mV pp)
+     - 1.22
+     - 0.55
+     - 0.43
+     - 1.39
+   * - Pump alone: supply current (uA)
+     - 92
+     - 98
+     - 101
+     - 89
+   * - Input stage: gm1 (uS)
+     - 273
+     - 210
+     - 210
+     - 273
+   * - Input stage: folding nodes (V)
+     - 0.356
+     - 0.431
+     - 0.468
+     - 0.316
+   * - Output stage: iout_p above its stack's need, 0.15 V (V)
+     - 0.54
+     - 0.39
+     - 0.39
+     - 0.54
+   * - Output stage: NMOS Vds - Vdsat at 0.15 V (V)
+     - 0.054
+     - -0.022
+     - -0.021
+     - 0.054
+   * - Output stage: PMOS Vds - Vdsat at Vdd - 0.15 V (V)
+     - 0.070
+     - 0.012
+     - 0.012
+     - 0.070
+
+The output stage's margins are operating points into 10 kOhm with the output at 0.15 V or Vdd - 0.15 V.
+At the hot crossings the output NMOS sits 22 mV inside its triode region at 0.15 V (37 mV at fast), and
+the deviation row, which covers that end of the range, reads 7.7 uV at fast.
+
+The same commit at the sign-off corners, on the schematic (``signoff sim`` of ``system``, ``tail`` and
+``stability`` in a copy of commit 2d2fa89):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Phase margin, worst level (deg)
+     - 73.5
+     - 75.4
+     - 67.6
+   * - UGB, lowest level (MHz)
+     - 7.17
+     - 8.82
+     - 6.15
+   * - Gain margin, worst level (dB)
+     - 12.3
+     - 9.9
+     - 14.3
+   * - Tail current change (%)
+     - 0.03
+     - 0.55
+     - 0.47
+   * - Vddx - Vdd (V)
+     - 1.505
+     - 1.355
+     - 1.655
+
+The gain margin at slow with the input at 0.15 V is 0.1 dB under the 10 dB target. The attempts to close
+it, and why the last 0.1 dB trades against the phase margin at the cold crossing, are in Design failures,
+under the loop margins still short at two crossings.
+
+The second set ran on the extracted core of commit 5b6f477, with the same benches. ``pump``, ``input_op``
+and ``output_op`` are block benches that always simulate the schematic, so only the whole-buffer benches
+are given here. Every row of the specification holds. Extraction costs the pump 11 to 17 mV of headroom
+at the low-supply crossings, so Vddx - Vdd falls to 1.323 V at the hot one, under the 1.33 V design target
+and above the specification's 1.3 V, and the lowest UGB falls to 5.47 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``cold``
+     - ``hot_low``
+     - ``hot_low_rc_high``
+     - ``cold_rc_low``
+   * - Phase margin, worst level (deg)
+     - 69.0
+     - 74.9
+     - 81.9
+     - 61.0
+   * - UGB, lowest level (MHz)
+     - 8.84
+     - 5.70
+     - 5.47
+     - 9.11
+   * - Gain margin, worst level (dB)
+     - 11.4
+     - 13.7
+     - 12.2
+     - 12.6
+   * - Tail current change (%)
+     - 0.68
+     - 0.06
+     - 0.06
+     - 0.74
+   * - Trim step (mV)
+     - 0.568
+     - 0.561
+     - 0.562
+     - 0.566
+   * - Trim range (mV)
+     - 8.48
+     - 8.37
+     - 8.38
+     - 8.44
+   * - Vddx - Vdd (V)
+     - 1.342
+     - 1.323
+     - 1.328
+     - 1.337
+   * - Follower Vds (V)
+     - 0.206
+     - 0.214
+     - 0.215
+     - 0.205
+   * - Vddx ripple (mV pp)
+     - 0.87
+     - 0.62
+     - 0.50
+     - 1.07
+   * - Start-up (us)
+     - 5.1
+     - 4.0
+     - 4.2
+     - 4.9
+   * - Quiescent current (mA)
+     - 0.337
+     - 0.452
+     - 0.451
+     - 0.339
+   * - THD, 100 kHz tone (dB)
+     - -72.7
+     - -69.2
+     - -68.5
+     - -73.5
+   * - Largest 10 or 20 MHz output line (dBV)
+     - -94.3
+     - -94.1
+     - -94.9
+     - -93.0
+   * - Largest 5 V device voltage (V)
+     - 3.63
+     - 3.38
+     - 3.38
+     - 3.62
+   * - Largest 1.8 V device voltage (V)
+     - 1.571
+     - 1.549
+     - 1.549
+     - 1.571
+
+Mismatch
+--------
+
+``make mismatch`` on commit e7508c0 ran on the schematic, before the core was drawn. The trim DAC's
+offsets come from operating points with the doubler outputs held, the quiescent current and the headroom
+from the whole-buffer transient, and the margins from the three-level loop break. The largest step stays
+within 0.6 mV and the range above 8 mV on every sample. Against the same record before the tail reference
+was built from sixteen devices (largest step 0.564 to 0.595 mV), the worst step came down by 6 uV. The
+steps spread by 0.008 mV and the ranges by 0.16 mV (one sigma).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Largest step (mV)
+     - Range (mV)
+     - Offset at 10000 (mV)
+     - Quiescent current (mA)
+     - Vddx - Vdd (V)
+     - Phase margin, mid-supply (deg)
+     - Gain margin, worst level (dB)
+   * - 1
+     - 0.5858
+     - 8.168
+     - -0.49
+     - 0.424
+     - 1.502
+     - 74.37
+     - 12.18
+   * - 2
+     - 0.5849
+     - 8.495
+     - -0.32
+     - 0.429
+     - 1.507
+     - 77.11
+     - 11.98
+   * - 3
+     - 0.5832
+     - 8.423
+     - -0.66
+     - 0.409
+     - 1.509
+     - 74.56
+     - 12.43
+   * - 4
+     - 0.5715
+     - 8.350
+     - -0.50
+     - 0.427
+     - 1.510
+     - 75.66
+     - 12.56
+   * - 5
+     - 0.5819
+     - 8.417
+     - 0.40
+     - 0.423
+     - 1.510
+     - 74.09
+     - 12.87
+   * - 6
+     - 0.5661
+     - 8.342
+     - 1.26
+     - 0.400
+     - 1.504
+     - 74.53
+     - 12.08
+   * - 7
+     - 0.5881
+     - 8.403
+     - 0.87
+     - 0.420
+     - 1.496
+     - 75.39
+     - 12.43
+   * - 8
+     - 0.5887
+     - 8.729
+     - 1.43
+     - 0.392
+     - 1.505
+     - 74.79
+     - 12.37
 
 Power-up
 --------
 
-The power-up deck has the system bench's top instance, supply ramp (0 to Vdd in 2 us), load and
-untrimmed code, with the input held at mid-supply and no tone, and it runs for 80 us. Two parameters
-move the start of the clock and of the bias:
+POWERUP_TABLES
+
+Tail against an ammeter
+-----------------------
+
+The tail bench sums the drain currents of the tail fingers that it finds by their nets, because the
+extracted core has no ammeter. ``make tail-ammeter`` runs the same operating points on the schematic with
+the fingers' drains moved onto their own net and joined to the tail through a 0 V source. On commit
+5b6f477 the two agree within 2.5 ppm at every point, which is the resolution of the six digits that
+ngspice prints:
 
 .. list-table::
    :header-rows: 1
 
-   * - Parameter
-     - Default
-     - Meaning
-   * - ``clock_delay``
-     - 2.5e-6
-     - first clock edge, in seconds. A delay past the run's end leaves the clock stopped low.
-   * - ``bias_delay``
-     - 0
-     - start of the bias current's 2 us ramp, in seconds
+   * - Corner
+     - Fingers, mid-supply (uA)
+     - Ammeter, mid-supply (uA)
+     - Fingers, Vdd - 0.15 V (uA)
+     - Ammeter, Vdd - 0.15 V (uA)
+   * - tt
+     - 21.145
+     - 21.145
+     - 21.151
+     - 21.151
+   * - slow
+     - 19.916
+     - 19.916
+     - 19.999
+     - 19.999
+   * - fast
+     - 22.210
+     - 22.210
+     - 22.099
+     - 22.099
 
-The device stress figures come from the system bench's stress block and post script, so they are the
-largest voltage across any two terminals of any device over the whole run. An end value is the mean over
-the last 10 us. A settling time is the last moment at which Vddx is more than 10 mV, or the output more
-than 1 mV, from its end value (the system bench's bands). It is an absolute time, so it can be read
-against the clock and bias starts. "Not settled" means the node was still moving in the last 10 us. The
-post script's ``settle_us``, ``spur_dbv`` and ``thd_db`` use the system bench's windows and tone, so they
-mean nothing for this deck and are left out.
+Earlier records
+---------------
 
-The limits are 5.0 V for 5 V devices and 1.98 V for 1.8 V devices, as in the sign-off rows.
-
-Clock on time
-~~~~~~~~~~~~~
-
-This is the system bench's start-up, with the first clock edge at 2.5 us and the bias ramping with the
-supply. Vddx settles about 4 us after the first edge and the output about 2 us after it. At fast the
-largest 1.8 V device voltage is 1.9812 V on the trim bit driver ``xtrim.xon4``, 1.2 mV over the 1.98 V
-limit (1.6 mV and 2.0 mV over in the late-clock and late-bias cases). The largest 5 V device voltage is
-on the pump device ``xcore.xpump.xprecharge_ga`` at both corners.
-
-Made by ``signoff sim signoff/linebuf.toml powerup --corner tt,fast --at clock_delay=2.5e-6,22.5e-6,1
--j 2 --out build/sim_D`` (run folders ``tt_clock_delay_2.5e-06`` and ``fast_clock_delay_2.5e-06``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - fast
-   * - Largest voltage on a 5 V device (V)
-     - 3.8223
-     - 4.0790
-   * - Largest voltage on a 1.8 V device (V)
-     - 1.8013
-     - 1.9812
-   * - Vddx settled at (us)
-     - 6.6
-     - 6.3
-   * - Output settled at (us)
-     - 4.5
-     - 4.1
-   * - Vddx at the end (V)
-     - 3.250
-     - 3.567
-   * - Vx at the end (V)
-     - 3.473
-     - 3.808
-   * - Vg at the end (V)
-     - 3.772
-     - 4.031
-   * - Vr at the end (V)
-     - 2.009
-     - 2.100
-   * - Output at the end (V)
-     - 0.900
-     - 0.990
-   * - Output minus input at the end (mV)
-     - 0.26
-     - 0.21
-   * - Supply current at the end (mA)
-     - 0.234
-     - 0.271
-   * - Highest Vx (V)
-     - 3.483
-     - 3.821
-   * - Highest output (V)
-     - 1.078
-     - 1.238
-
-Clock 20 us late
-~~~~~~~~~~~~~~~~
-
-The first edge comes at 22.5 us. Until then Vddx stays below Vdd and the output drifts up towards Vdd
-(1.245 V at tt and 1.508 V at fast when the clock starts). Once the clock runs, Vddx and the output settle
-as quickly as in the on-time case, and every end value matches that case to the last digit shown, so
-nothing latches. The stress figures are those of the on-time case.
-
-Made by the same command as the on-time case (run folders ``tt_clock_delay_2.25e-05`` and
-``fast_clock_delay_2.25e-05``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - fast
-   * - Largest voltage on a 5 V device (V)
-     - 3.8223
-     - 4.0790
-   * - Largest voltage on a 1.8 V device (V)
-     - 1.8008
-     - 1.9816
-   * - Vddx settled at (us)
-     - 26.6
-     - 26.2
-   * - Output settled at (us)
-     - 24.5
-     - 24.0
-   * - Vddx at the end (V)
-     - 3.250
-     - 3.567
-   * - Vx at the end (V)
-     - 3.473
-     - 3.808
-   * - Vg at the end (V)
-     - 3.772
-     - 4.031
-   * - Vr at the end (V)
-     - 2.009
-     - 2.100
-   * - Output at the end (V)
-     - 0.900
-     - 0.990
-   * - Output minus input at the end (mV)
-     - 0.26
-     - 0.21
-   * - Supply current at the end (mA)
-     - 0.234
-     - 0.271
-   * - Highest Vx (V)
-     - 3.483
-     - 3.821
-   * - Highest output (V)
-     - 1.245
-     - 1.508
-
-Clock stopped
-~~~~~~~~~~~~~
-
-With ``clock_delay`` at 1 s the clock stays low for the whole run. The pump never starts, so Vddx
-settles at 0.92 V (tt) and 1.24 V (fast), below Vdd. The input pair then has no headroom at a
-mid-supply input, and the output rises to within 0.1 V of Vdd and is still creeping up at the end of the
-run. The buffer does not follow its input in this state, but it is not latched. In the late-clock case it
-sits in this state for 20 us and recovers fully once the clock starts. No device sees more than Vdd
-(within 1 mV). Note that a missing clock puts a DC step of about 0.9 V on the line output.
-
-Made by the same command as the on-time case (run folders ``tt_clock_delay_1.0`` and
-``fast_clock_delay_1.0``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - fast
-   * - Largest voltage on a 5 V device (V)
-     - 1.8010
-     - 1.9804
-   * - Largest voltage on a 1.8 V device (V)
-     - 1.8001
-     - 1.9801
-   * - Vddx settled at (us)
-     - 43.7
-     - 63.6
-   * - Output settled at (us)
-     - not settled
-     - not settled
-   * - Vddx at the end (V)
-     - 0.920
-     - 1.235
-   * - Vx at the end (V)
-     - 1.427
-     - 1.616
-   * - Vg at the end (V)
-     - 0.882
-     - 1.290
-   * - Vr at the end (V)
-     - 1.115
-     - 1.352
-   * - Output at the end (V)
-     - 1.757
-     - 1.889
-   * - Output minus input at the end (mV)
-     - 857.46
-     - 899.24
-   * - Supply current at the end (mA)
-     - 0.195
-     - 0.213
-   * - Highest Vx (V)
-     - 1.427
-     - 1.632
-   * - Highest output (V)
-     - 1.763
-     - 1.892
-
-Bias 10 us late
-~~~~~~~~~~~~~~~
-
-The clock starts at 2.5 us as usual, but the bias current ramps from 10 to 12 us. The pump runs
-without bias, and Vx peaks about 0.1 V above its end value at 9.3 to 9.4 us (3.565 V at tt, 3.908 V
-at fast), just before the bias arrives. The 5 V stress figure does not move. Vddx settles 2.3 us (tt) and 1.3 us (fast) after the bias ramp ends and the
-output a little earlier, and the end state is that of the on-time case. Start-up therefore ends well
-inside the 50 us limit at both corners. The slow corner, where item R12 of the design review puts the
-worst case, was not run.
-
-Made by ``signoff sim signoff/linebuf.toml powerup --corner tt,fast --at bias_delay=10e-6 -j 2 --out
-build/sim_D_bias`` (run folders ``tt_bias_delay_1e-05`` and ``fast_bias_delay_1e-05``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - fast
-   * - Largest voltage on a 5 V device (V)
-     - 3.8223
-     - 4.0790
-   * - Largest voltage on a 1.8 V device (V)
-     - 1.8023
-     - 1.9820
-   * - Vddx settled at (us)
-     - 14.3
-     - 13.3
-   * - Output settled at (us)
-     - 12.2
-     - 11.6
-   * - Vddx at the end (V)
-     - 3.250
-     - 3.567
-   * - Vx at the end (V)
-     - 3.473
-     - 3.808
-   * - Vg at the end (V)
-     - 3.772
-     - 4.031
-   * - Vr at the end (V)
-     - 2.009
-     - 2.100
-   * - Output at the end (V)
-     - 0.900
-     - 0.990
-   * - Output minus input at the end (mV)
-     - 0.26
-     - 0.21
-   * - Supply current at the end (mA)
-     - 0.234
-     - 0.271
-   * - Highest Vx (V)
-     - 3.565
-     - 3.908
-   * - Highest output (V)
-     - 0.960
-     - 1.048
-
-Trim DAC over mismatch
-----------------------
-
-The ``trimdac`` bench reads the offset at all 32 codes on operating points with Vx and Vg held at the
-levels of one pump transient, and prints the largest step between adjacent codes and the range (the
-smaller excursion from 10000 to either end code). Its sign-off rows run at the three corners without
-mismatch. Here the same script runs on eight fixed-seed mismatch
-samples at tt, 27 C, the production trim temperature. A step must stay at or below 0.6 mV, and the
-range at or above 8 mV.
-
-The first table was made on commit ad97700 by ``signoff sim signoff/linebuf.toml trimdac_mm --corner tt
---samples 8 -j 2 --out build/sim_Dmm`` (run folders ``tt_temp_27_sample_1`` to ``tt_temp_27_sample_8``,
-seeds 1 to 8).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Sample
-     - Largest step (mV)
-     - Range (mV)
-     - Offset at 00000 (mV)
-     - Offset at 10000 (mV)
-     - Offset at 11111 (mV)
-   * - 1
-     - 0.5944
-     - 8.7215
-     - -8.043
-     - 1.237
-     - 9.958
-   * - 2
-     - 0.5819
-     - 8.4483
-     - -8.982
-     - -0.017
-     - 8.432
-   * - 3
-     - 0.5573
-     - 8.2369
-     - -7.787
-     - 0.980
-     - 9.217
-   * - 4
-     - 0.5812
-     - 8.4420
-     - -9.098
-     - -0.121
-     - 8.321
-   * - 5
-     - 0.6015
-     - 8.9016
-     - -10.264
-     - -0.776
-     - 8.126
-   * - 6
-     - 0.5869
-     - 8.6450
-     - -9.593
-     - -0.364
-     - 8.281
-   * - 7
-     - 0.5123
-     - 7.6093
-     - -8.261
-     - -0.147
-     - 7.462
-   * - 8
-     - 0.5846
-     - 8.6709
-     - -10.194
-     - -0.966
-     - 7.705
-
-Two of the eight samples left the window on commit ad97700. Sample 5 had a largest step of 0.6015 mV,
-1.5 uV over the limit, and sample 7 a range of 7.61 mV, short of 8 mV because its whole scale was low (a
-largest step of only 0.512 mV). The step and the range moved together, so the unit current's global
-scale was at fault, not the units. The reference chain was then enlarged (the mirror from ``nbias`` as
-sixteen W = 2, L = 2 devices, the PMOS mirror at W = 16 and 17.4 um), which cut the chain's own share of
-the unit current's spread from 2.9 % to 1.1 % in a mismatch run of the DAC alone. The same record on
-commit 4175594, made by ``make trimdac-mismatch``, stays inside the window on every sample:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Sample
-     - Largest step (mV)
-     - Range (mV)
-   * - 1
-     - 0.5883
-     - 8.709
-   * - 2
-     - 0.5946
-     - 8.731
-   * - 3
-     - 0.5644
-     - 8.356
-   * - 4
-     - 0.5665
-     - 8.328
-   * - 5
-     - 0.5733
-     - 8.383
-   * - 6
-     - 0.5795
-     - 8.332
-   * - 7
-     - 0.5862
-     - 8.274
-   * - 8
-     - 0.5857
-     - 8.595
-
-The range now spreads by 0.185 mV (one sigma, 2.2 %), against about 4.6 % before. The 10 uA bias diode
-in the input stage still adds about 2 % to the unit current's spread in the DAC alone; in the buffer
-it moves the tail current, and so gm1, the same way, which the record above includes.
-
-Configuration
--------------
-
-The runs need these entries in the sign-off configuration. The ``trimdac_mm`` bench is a copy of
-``trimdac``, because signoff hands a command bench a mismatch seed only for a row with samples.
-
-.. code-block:: toml
-
-   [[bench]]
-   name = "powerup"
-   deck = "benches/powerup.spice"
-   post = "python3 -m linebuf.system_post"
-   minutes = 30
-
-   [[bench]]
-   name = "trimdac_mm"
-   command = "python3 benches/trimdac.py"
-   cell = ["linebuf_core", "linebuf_input", "linebuf_output", "linebuf_trim"]
-   minutes = 20
-
-   [[spec]]
-   name = "trim_step_mismatch"
-   figure = "trimdac_mm.step_mv"
-   max = 0.6
-   unit = "mV"
-   samples = 8
-   at = {temp = 27}
-   about = "Largest adjacent trim step, fixed-seed mismatch, 27 C"
+On commit ad97700 two of eight mismatch samples left the trim window (a largest step of 0.6015 mV and a
+range of 7.61 mV), because the trim reference chain started from a single W = 2, L = 2 mirror. The chain
+was enlarged, and on commit 4175594 the steps were 0.564 to 0.595 mV and the ranges 8.27 to 8.73 mV. The
+power-up records of those commits were made before the trim bit drivers became 5 V parts and before the
+pump and the output stage were reworked, and are replaced by the ones above.
