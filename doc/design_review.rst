@@ -49,7 +49,7 @@ whose run does not exist yet is on the pending list.
      - serious
      - Every device on a pair drain is a 5 V part, and an own row holds every 1.8 V device to 1.98 V.
      - ``system`` (``stress_v``, ``stress_1v8_v``)
-     - passes: 5 V devices at most 4.13 V, 1.8 V devices at most 1.89 V, over every device of the extracted core; power-up with the clock late, stopped or the bias late in the records outside CI
+     - passes: 5 V devices at most 4.13 V, 1.8 V devices at most 1.89 V, over every device of the extracted core; with the clock 20 us late, the clock stopped or the bias 10 us late the buffer recovers with no latch, 5 V devices stay under 4.2 V and 1.8 V devices under 1.97 V (records outside CI)
    * - R6
      - The folded NMOS output node cannot hold its 5 V sink and cascode under a 1.8 V output device.
      - serious
@@ -91,7 +91,7 @@ whose run does not exist yet is on the pending list.
      - moderate
      - Vr is driven by a native follower from Vx with a small sink.
      - ``startup`` at slow
-     - passes: start-up 4.0 to 5.2 us; bias 10 us late in the records outside CI
+     - passes: start-up 4.0 to 5.2 us; with the bias 10 us late Vddx settles 2.7 us after the bias starts (records outside CI)
    * - R13
      - The replica's nets sit above 1.98 V at fast.
      - moderate

@@ -178,7 +178,8 @@ one by up to 0.5 ns at tt and 1.5 ns at slow. The gate doubler's output then dis
 plate at every edge, which lowered vg by about 30 mV and put 8 mV pp on it. Also, the gate doubler's
 1 pF flying nodes carried about 25 fF of wire, a further 2.5 % of vg - vr.
 
-Fix: the clock schematic carries the drawn wire loads as estimates, and its delay stages and pass gates
+Fix: the clock schematic carried the drawn wire loads as estimates until the core was drawn (the
+extraction holds them now), and its delay stages and pass gates
 were resized so that at tt each rising phase leads the falling one by 0.1 to 0.3 ns. At slow one pair
 still has its falling phase ahead, by 0.06 ns extracted and 0.23 ns on the schematic. The gate
 doubler's flying capacitors are 1.8 pF, and every channel track spans only its own connections. The

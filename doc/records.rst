@@ -190,8 +190,8 @@ three input levels.
      - 0.070
 
 The output stage's margins are operating points into 10 kOhm with the output at 0.15 V or Vdd - 0.15 V.
-At the hot crossings the output NMOS sits 22 mV inside its triode region at 0.15 V (37 mV at fast), and
-the deviation row, which covers that end of the range, reads 7.7 uV at fast.
+At the hot crossings the output NMOS sits 22 mV inside its triode region at 0.15 V. The deviation row,
+which covers that end of the range, holds with room at fast in the CI run (README, Results).
 
 The same commit at the sign-off corners, on the schematic (``signoff sim`` of ``system``, ``tail`` and
 ``stability`` in a copy of commit 2d2fa89):
@@ -407,7 +407,193 @@ steps spread by 0.008 mV and the ranges by 0.16 mV (one sigma).
 Power-up
 --------
 
-POWERUP_TABLES
+``make powerup`` on commit 5b6f477 ran the power-up bench on the extracted core: the system bench's top
+instance, supply ramp (0 to Vdd in 2 us), load and untrimmed code, with the input held at mid-supply and no
+tone, for 80 us. ``clock_delay`` sets the first clock edge (a delay past the run's end leaves the clock
+stopped low) and ``bias_delay`` the start of the bias current's 2 us ramp. The device stress is the
+largest voltage across any two terminals of any simulated device over the whole run, as in the system
+bench. An end value is the mean over the last 10 us, and a settling time is the last moment at which Vddx
+is more than 10 mV, or the output more than 1 mV, from its end value (an absolute time, to be read against
+the clock and bias starts).
+
+With the clock 20 us late, Vddx settles 3.1 to 3.5 us after the first clock edge; with the bias 10 us
+late, it settles 2.7 us after the bias starts. Every end value matches the on-time case, so nothing
+latches. With the clock stopped the pump never starts, Vddx stays below Vdd and the output rises to
+within 0.04 V of Vdd, where the buffer does not follow its input but is not latched. The late-clock case
+spends 20 us in that state and recovers. Every 5 V device stays under 4.2 V and every 1.8 V device under
+1.98 V, the closest at 1.969 V at fast with the bias late.
+
+Clock on time
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - fast
+   * - Largest voltage on a 5 V device (V)
+     - 3.869
+     - 4.132
+   * - Largest voltage on a 1.8 V device (V)
+     - 1.725
+     - 1.890
+   * - Vddx settled at (us)
+     - 6.1
+     - 5.7
+   * - Output settled at (us)
+     - 4.0
+     - 3.6
+   * - Vddx at the end (V)
+     - 3.288
+     - 3.609
+   * - Vx at the end (V)
+     - 3.523
+     - 3.865
+   * - Vg at the end (V)
+     - 3.815
+     - 4.079
+   * - Output at the end (V)
+     - 0.900
+     - 0.990
+   * - Supply current at the end (mA)
+     - 0.413
+     - 0.491
+   * - Highest Vx (V)
+     - 3.529
+     - 3.874
+   * - Highest output (V)
+     - 0.978
+     - 1.223
+
+Clock 20 us late
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - fast
+   * - Largest voltage on a 5 V device (V)
+     - 3.869
+     - 4.132
+   * - Largest voltage on a 1.8 V device (V)
+     - 1.725
+     - 1.890
+   * - Vddx settled at (us)
+     - 26.0
+     - 25.6
+   * - Output settled at (us)
+     - 23.9
+     - 23.6
+   * - Vddx at the end (V)
+     - 3.288
+     - 3.609
+   * - Vx at the end (V)
+     - 3.523
+     - 3.865
+   * - Vg at the end (V)
+     - 3.815
+     - 4.079
+   * - Output at the end (V)
+     - 0.900
+     - 0.990
+   * - Supply current at the end (mA)
+     - 0.413
+     - 0.491
+   * - Highest Vx (V)
+     - 3.529
+     - 3.874
+   * - Highest output (V)
+     - 1.256
+     - 1.774
+
+Clock stopped
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - fast
+   * - Largest voltage on a 5 V device (V)
+     - 1.801
+     - 1.981
+   * - Largest voltage on a 1.8 V device (V)
+     - 1.785
+     - 1.949
+   * - Vddx settled at (us)
+     - 54.8
+     - 65.4
+   * - Output settled at (us)
+     - 70.2
+     - 51.7
+   * - Vddx at the end (V)
+     - 0.921
+     - 1.355
+   * - Vx at the end (V)
+     - 1.427
+     - 1.645
+   * - Vg at the end (V)
+     - 0.852
+     - 1.254
+   * - Output at the end (V)
+     - 1.784
+     - 1.949
+   * - Supply current at the end (mA)
+     - 0.221
+     - 0.243
+   * - Highest Vx (V)
+     - 1.427
+     - 1.645
+   * - Highest output (V)
+     - 1.785
+     - 1.949
+
+Bias 10 us late
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - fast
+   * - Largest voltage on a 5 V device (V)
+     - 3.869
+     - 4.132
+   * - Largest voltage on a 1.8 V device (V)
+     - 1.790
+     - 1.969
+   * - Vddx settled at (us)
+     - 12.8
+     - 12.7
+   * - Output settled at (us)
+     - 11.6
+     - 11.6
+   * - Vddx at the end (V)
+     - 3.288
+     - 3.609
+   * - Vx at the end (V)
+     - 3.523
+     - 3.865
+   * - Vg at the end (V)
+     - 3.815
+     - 4.079
+   * - Output at the end (V)
+     - 0.900
+     - 0.990
+   * - Supply current at the end (mA)
+     - 0.413
+     - 0.491
+   * - Highest Vx (V)
+     - 3.572
+     - 3.921
+   * - Highest output (V)
+     - 0.939
+     - 1.066
 
 Tail against an ammeter
 -----------------------
