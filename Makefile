@@ -20,8 +20,12 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/linebuf_core.gds
 
+# Magic leaves with status 0 after an error in the script, so the old GDS goes first and a missing
+# one fails.
 build/layout/%.gds: layout/%.tcl
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $<
+	test -s $@
 
 build/layout/%.png: build/layout/%.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@

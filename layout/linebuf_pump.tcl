@@ -286,12 +286,12 @@ foreach {name size count rows top_net bottom_net} $capacitors {
 }
 
 # Each track spans its own stubs only, and a port's track runs on to the left edge. Short tracks
-# keep the gate doubler's flying nodes light.
+# keep the gate doubler's flying nodes light. A port with no device in this cell keeps its stub at the edge.
 set ports {vdd vss ph1 ph1b ph2 ph2b nbias vx vr vg vddx}
 foreach net $nets {
     lassign $track($net) centre width
     set start [expr {$net in $ports ? 0 : [tcl::mathfunc::min {*}$span($net)] - 1}]
-    set end [expr [tcl::mathfunc::max {*}$span($net)] + 1]
+    set end [expr {[info exists span($net)] ? [tcl::mathfunc::max {*}$span($net)] + 1 : 1}]
     rect m2 $start [expr $centre - $width / 2.0] $end [expr $centre + $width / 2.0]
 }
 set index 0
