@@ -339,3 +339,18 @@ showed the same loss on the second write.
 
 Fix: the block scripts write their GDS only when run alone, and the core script writes the one GDS of its
 session.
+
+Pump fault ran on the clean layout
+----------------------------------
+Case: in CI at 5a9ae36 the planted pump fault (the second drain flying capacitor on ph1) left main_typ
+passing. Its build log showed that the patched layout script had stopped with a Tcl error, yet the fault
+run went on.
+
+Cause: once the patch moved the last capacitor off ph1b, the pump script found no stub on that port's
+track and could not read its extent. Magic leaves with status 0 after a script error, so ``make layout``
+succeeded and the copy kept the GDS of the clean layout, whose extraction the run simulated.
+
+Fix: a port's track with no stub in the pump cell keeps a stub at the cell's edge, and ``make layout``
+removes the old GDS first and fails when Magic writes none. The patched core then built, and the
+patched schematic and layout matched in LVS (``signoff run signoff/linebuf_core.toml --only lvs`` on a
+patched copy).
