@@ -113,6 +113,36 @@ proc capacitor {name size count rows left top_net bottom_net} {
     return $right
 }
 
+# The channel's metal2 tracks, each spanning its own stubs. A labelled port's track runs on to its
+# edge (labels: net and side, 0 for the left edge at x = 0 and 1 for the right edge at x = right),
+# and the nets in through run on to the right edge too. A port with no stub in the cell keeps a
+# short track at its edge.
+proc channel {nets labels through right} {
+    global track span
+    set left_ports [dict keys [dict filter $labels value 0]]
+    set right_ports [concat [dict keys [dict filter $labels value 1]] $through]
+    foreach net $nets {
+        lassign $track($net) centre width
+        set start [expr {$net in $left_ports ? 0 : [tcl::mathfunc::min {*}$span($net)] - 1}]
+        if {$net in $right_ports} {
+            set end $right
+        } elseif {[info exists span($net)]} {
+            set end [expr {[tcl::mathfunc::max {*}$span($net)] + 1}]
+        } else {
+            set end [expr {$start + 1}]
+        }
+        rect m2 $start [expr $centre - $width / 2.0] $end [expr $centre + $width / 2.0]
+    }
+    set index 0
+    foreach {net side} $labels {
+        lassign $track($net) centre width
+        set x [expr {$side ? $right - 0.4 : 0}]
+        rect m2 $x [expr $centre - $width / 2.0] [expr $x + 0.4] [expr $centre + $width / 2.0]
+        label $net c m2
+        port make [incr index]
+    }
+}
+
 # Clock driver
 
 load linebuf_clock -silent
@@ -191,22 +221,8 @@ foreach {name type l width nf drain gate source body} $transistors {
 }
 set right [expr $left + 1]
 
-# Each track spans its own stubs only, and a port's track runs on to its edge: the clock to the
-# left, the phases to the right, and the supplies to both.
-foreach net $nets {
-    lassign $track($net) centre width
-    set start [expr {$net in {clk vdd vss} ? 0 : [tcl::mathfunc::min {*}$span($net)] - 1}]
-    set end [expr {$net in {ph1 ph1b ph2 ph2b vdd vss} ? $right : [tcl::mathfunc::max {*}$span($net)] + 1}]
-    rect m2 $start [expr $centre - $width / 2.0] $end [expr $centre + $width / 2.0]
-}
-set index 0
-foreach {net side} {clk 0 ph1 1 ph1b 1 ph2 1 ph2b 1 vdd 0 vss 0} {
-    lassign $track($net) centre width
-    set x [expr $side ? $right - 0.4 : 0]
-    rect m2 $x [expr $centre - $width / 2.0] [expr $x + 0.4] [expr $centre + $width / 2.0]
-    label $net c m2
-    port make [incr index]
-}
+# the clock enters on the left, the phases leave on the right, and the supplies cross the cell
+channel $nets {clk 0 ph1 1 ph1b 1 ph2 1 ph2b 1 vdd 0 vss 0} {vdd vss} $right
 
 # Charge pump
 
@@ -285,22 +301,8 @@ foreach {name size count rows top_net bottom_net} $capacitors {
     set left [expr [capacitor $name $size $count $rows $left $top_net $bottom_net] + 3]
 }
 
-# Each track spans its own stubs only, and a port's track runs on to the left edge. Short tracks
-# keep the gate doubler's flying nodes light. A port with no device in this cell keeps its stub at the edge.
-set ports {vdd vss ph1 ph1b ph2 ph2b nbias vx vr vg vddx}
-foreach net $nets {
-    lassign $track($net) centre width
-    set start [expr {$net in $ports ? 0 : [tcl::mathfunc::min {*}$span($net)] - 1}]
-    set end [expr {[info exists span($net)] ? [tcl::mathfunc::max {*}$span($net)] + 1 : 1}]
-    rect m2 $start [expr $centre - $width / 2.0] $end [expr $centre + $width / 2.0]
-}
-set index 0
-foreach net $ports {
-    lassign $track($net) centre width
-    rect m2 0 [expr $centre - $width / 2.0] 0.4 [expr $centre + $width / 2.0]
-    label $net c m2
-    port make [incr index]
-}
+# Every port leaves on the left. Short tracks keep the gate doubler's flying nodes light.
+channel $nets {vdd 0 vss 0 ph1 0 ph1b 0 ph2 0 ph2b 0 nbias 0 vx 0 vr 0 vg 0 vddx 0} {} 0
 
 # Written only when run alone. The core sources this script, and Magic emits the generated resistor
 # implant (86/20) only at the first GDS write of a session, so an earlier write here would drop it
