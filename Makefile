@@ -1,7 +1,7 @@
 CONFIG := signoff/linebuf.toml
 CORNER := tt
 
-.PHONY: test sim signoff layout layout-picture
+.PHONY: test sim signoff layout layout-picture plots datasheet-plots
 
 # unit tests of the product's measurements and trim search
 test:
@@ -35,6 +35,13 @@ layout-picture: build/layout/linebuf_core.png
 	cp $< doc/linebuf_core.png
 
 build/layout/linebuf_core.gds: $(wildcard layout/*.tcl)
+
+# the datasheet's curves, from the bench folders of the last signoff run of the buffer
+plots:
+	python3 doc/plots.py build/signoff/linebuf/spec build/plots
+
+datasheet-plots: plots
+	cp build/plots/*.png doc/
 
 # Records outside CI: power-up cases, mismatch, the crossings and the tail ammeter
 # The benches they need are not in the sign-off configuration, so we run them in a copy of the

@@ -44,10 +44,10 @@ def cells(path=None):
     return Path(path or os.environ["SIGNOFF_NETLIST"]).read_text()
 
 
-def held(netlist_text, vx, vg):
+def held(netlist_text, vx, vg, ripple=False):
     """Insert sources on the doubler outputs into the core's subcircuit. The nets vx and vg are labelled
     in the drawn core, so they keep their names in the extraction; a core without them raises, since a
-    source on a new net would hold nothing."""
+    source on a new net would hold nothing. With `ripple`, the vx source carries a unit AC signal."""
     match = re.search(r"(?ims)^\.subckt\s+linebuf_core\b.*?^(?=\.ends)", netlist_text)
     if not match:
         raise ValueError("the netlist has no linebuf_core")
@@ -55,7 +55,7 @@ def held(netlist_text, vx, vg):
     for net in ("vx", "vg"):
         if not re.search(rf"(?m)^[xmc]\S*\s(?:[^\n=]*\s)?{net}(?=\s)", body):
             raise ValueError(f"no device of linebuf_core is on the net {net}")
-    sources = f"vhold_x vx vss dc {vx:.6f}\nvhold_g vg vss dc {vg:.6f}\n"
+    sources = f"vhold_x vx vss dc {vx:.6f}{' ac 1' if ripple else ''}\nvhold_g vg vss dc {vg:.6f}\n"
     return netlist_text[:match.end()] + sources + netlist_text[match.end():]
 
 
@@ -63,9 +63,16 @@ def trim_sources(code):
     return "\n".join(f"vtrim{bit} trim{bit} 0 dc {{vdd*{(code >> bit) & 1}}}" for bit in range(5))
 
 
-def pump_transient(code=16, reltol="1e-5"):
-    """The whole circuit, warm-started, at mid-supply input: vx, vg and the offset, averaged over the last 30 clock periods."""
+def pump_transient(code=16, reltol="1e-5", waves=None):
+    """The whole circuit, warm-started, at mid-supply input: vx, vg and the offset, averaged over the last 30 clock periods.
+    `waves` names a file in the bench's folder for the output and Vddx of the whole run."""
     stop = PUMP_TRANSIENT_US
+    record = "" if waves is None else f"""
+.control
+run
+wrdata {waves} v(out) v(vddx)
+quit
+.endc"""
     body = f"""
 .include "{os.environ['SIGNOFF_NETLIST']}"
 .include "{ROOT}/cells/linebuf.spice"
@@ -82,6 +89,7 @@ rinput input_source inp 600
 .meas tran level_vddx avg v(vddx) from={stop - 3}u to={stop}u
 .meas tran level_out avg v(out) from={stop - 3}u to={stop}u
 .meas tran level_inp avg v(inp) from={stop - 3}u to={stop}u
+{record}
 """
     text = run(f"pump_code{code}", body)
     levels = {name: value(text, f"level_{name}") for name in ("vx", "vg", "vddx", "out", "inp")}
@@ -98,11 +106,11 @@ def held_levels(analysis):
     return levels
 
 
-def held_body(levels, code, analysis, input_line="vinput input_source 0 dc {vdd/2}", loop="out", netlist_text=None):
+def held_body(levels, code, analysis, input_line="vinput input_source 0 dc {vdd/2}", loop="out", netlist_text=None, ripple=False):
     """A deck body of the circuit with the clock stopped and vx, vg held at a pump transient's levels.
     `netlist_text` replaces signoff's netlist, for a bench that plants a deliberate offset."""
-    netlist = folder() / "held_cells.spice"
-    netlist.write_text(held(netlist_text or cells(), levels["vx"], levels["vg"]))
+    netlist = folder() / ("held_cells_ripple.spice" if ripple else "held_cells.spice")
+    netlist.write_text(held(netlist_text or cells(), levels["vx"], levels["vg"], ripple))
     return f"""
 .include "{netlist}"
 .include "{ROOT}/cells/linebuf.spice"

@@ -75,13 +75,13 @@ def line_dbv(times, values, frequency_hz, periods):
     return dbv(amplitudes(uniform)[periods])
 
 
-def spur_dbv(times, values, clock_hz=10e6, up_to_hz=20e6):
-    """Largest line at the clock and its harmonics through up_to_hz.
+def clock_lines(times, values, clock_hz=10e6, up_to_hz=20e6):
+    """Peak amplitude of the line at the clock and at each of its harmonics through up_to_hz, keyed by
+    frequency in Hz.
 
-    Returns (dBV, frequency in Hz). The window is every whole clock period
-    the record holds, under a Hann window, because the audio tone and its
-    harmonics are not periodic in it and would leak into the clock bins of
-    a rectangular one.
+    The window is every whole clock period the record holds, under a Hann window, because the audio
+    tone and its harmonics are not periodic in it and would leak into the clock bins of a rectangular
+    one.
     """
     times, values = record(times, values)
     orders = math.floor(up_to_hz / clock_hz * (1 + 1e-9))
@@ -95,8 +95,13 @@ def spur_dbv(times, values, clock_hz=10e6, up_to_hz=20e6):
     # Hann window, coherent gain 1/2
     hann = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(uniform.size) / uniform.size)
     spectrum = 2 * amplitudes((uniform - uniform.mean()) * hann)
-    lines = [(dbv(spectrum[order * periods]), order * clock_hz) for order in range(1, orders + 1)]
-    return max(lines)
+    return {order * clock_hz: float(spectrum[order * periods]) for order in range(1, orders + 1)}
+
+
+def spur_dbv(times, values, clock_hz=10e6, up_to_hz=20e6):
+    """Largest line at the clock and its harmonics through up_to_hz, as (dBV, frequency in Hz)."""
+    lines = clock_lines(times, values, clock_hz, up_to_hz)
+    return max((dbv(peak), frequency) for frequency, peak in lines.items())
 
 
 def read_wrdata(path, columns):
