@@ -5,21 +5,14 @@ from pathlib import Path
 
 import numpy as np
 
-from linebuf.spectrum import looks_numeric
+from linebuf import spectrum
 
 MIN_POINTS = 10
 
 
 def sweep(frequency, gain):
     """Check a loop-gain sweep and return it as arrays of frequency in Hz and complex gain."""
-    frequency = np.asarray(frequency, dtype=float)
-    gain = np.asarray(gain, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != gain.shape:
-        raise ValueError(f"frequency {frequency.shape} and gain {gain.shape} differ in shape")
-    if frequency.size < MIN_POINTS:
-        raise ValueError(f"sweep has {frequency.size} points, fewer than {MIN_POINTS}")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
-        raise ValueError("sweep holds a non-finite point")
+    frequency, gain = spectrum.paired(frequency, gain, ("frequency", "gain"), MIN_POINTS, complex)
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise ValueError("sweep frequencies are not positive and rising")
     if np.any(gain == 0):
@@ -34,7 +27,7 @@ def read_sweep(path):
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
-        if not fields or (number == 1 and not looks_numeric(fields[0])):
+        if not fields or (number == 1 and not spectrum.looks_numeric(fields[0])):
             continue
         if len(fields) != 3:
             raise ValueError(f"{path}:{number}: {len(fields)} fields, expected 3")

@@ -15,14 +15,7 @@ ORDERS = 9
 
 def sweep(inputs, outputs):
     """Check a static transfer sweep and return it as arrays."""
-    inputs = np.asarray(inputs, dtype=float)
-    outputs = np.asarray(outputs, dtype=float)
-    if inputs.ndim != 1 or inputs.shape != outputs.shape:
-        raise ValueError(f"inputs {inputs.shape} and outputs {outputs.shape} differ in shape")
-    if inputs.size < MIN_SWEEP_POINTS:
-        raise ValueError(f"sweep has {inputs.size} points, fewer than {MIN_SWEEP_POINTS}")
-    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(outputs))):
-        raise ValueError("sweep holds a non-finite point")
+    inputs, outputs = spectrum.paired(inputs, outputs, ("inputs", "outputs"), MIN_SWEEP_POINTS)
     if np.any(np.diff(inputs) <= 0):
         raise ValueError("sweep inputs do not rise")
     return inputs, outputs

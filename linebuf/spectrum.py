@@ -8,15 +8,21 @@ import numpy as np
 SAMPLES_PER_PERIOD = 256
 
 
+def paired(first, second, names, minimum, kind=float):
+    """Check two equal 1-D arrays of finite values, at least `minimum` long, named `names` in errors."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=kind)
+    if first.ndim != 1 or first.shape != second.shape:
+        raise ValueError(f"{names[0]} {first.shape} and {names[1]} {second.shape} differ in shape")
+    if first.size < minimum:
+        raise ValueError(f"{first.size} {names[0]} points, fewer than {minimum}")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise ValueError(f"{names[0]} or {names[1]} holds a non-finite value")
+    return first, second
+
+
 def record(times, values):
-    times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if times.ndim != 1 or times.shape != values.shape:
-        raise ValueError(f"times {times.shape} and values {values.shape} differ in shape")
-    if times.size < 2:
-        raise ValueError(f"record has {times.size} samples")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
-        raise ValueError("record holds a non-finite sample")
+    times, values = paired(times, values, ("times", "values"), 2)
     if np.any(np.diff(times) < 0):
         raise ValueError("record times go backwards")
     return times, values
