@@ -5,10 +5,10 @@ The plan was reviewed once before any circuit was drawn, by reading and by hand 
 kit's model cards. Nothing was simulated in the review. A second reading of the plan later added four
 cases (S1 to S4), and a review of the first landing, with all five blocks on the schematic, added six
 more (T1 to T6). The table keeps each failing case, its fix and the run that covers it. The last column
-gives what that run printed in the CI run of ``signoff run`` on this revision, where every bench of the
+gives what that run printed in the CI run of ``signoff run`` on commit f018f82, where every bench of the
 whole buffer simulates the extracted core with the output stage and trim DAC on the schematic, unless it
-names a block bench or the Records outside CI, which give each run's commit. A case
-whose run does not exist yet is on the pending list.
+names a block bench or the Records outside CI, which give each run's commit. A case whose run does not
+exist yet would be on the pending list, which is now empty.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +37,7 @@ whose run does not exist yet is on the pending list.
      - serious
      - The replica rail holds the follower's Vds near 0.25 V at every corner.
      - ``system`` ripple at every corner, ``pump`` bench at ff, 1.62 V, 85 C
-     - passes: ripple 0.65 to 1.13 mV pp; at ff, 1.62 V, 85 C the follower's Vds is 0.204 V and the ripple 0.55 mV (``pump`` bench in the crossing records, schematic)
+     - passes: ripple 0.65 to 1.10 mV pp; at ff, 1.62 V, 85 C the follower's Vds is 0.204 V and the ripple 0.55 mV (``pump`` bench in the crossing records, schematic)
    * - R4
      - The trim window is 0.533 to 0.600 mV a step, and a plain search can stop a full step from zero.
      - serious
@@ -61,7 +61,7 @@ whose run does not exist yet is on the pending list.
      - moderate
      - Size for about 145 uA at fast with Vdsat of 0.12 V or less.
      - ``transfer`` at fast
-     - deviation passes at fast (9 uV); the output PMOS is 19 mV short of saturation at vdd - 0.15 V at fast in a scratch operating point, and the loop gain there is 70 dB
+     - deviation passes at fast (7.7 uV); the output PMOS is 19 mV short of saturation at vdd - 0.15 V at fast in a scratch operating point, and the loop gain there is 70 dB
    * - R8
      - A deck naming tail devices breaks on the extracted core, and a finder that finds nothing could pass.
      - moderate
@@ -79,7 +79,7 @@ whose run does not exist yet is on the pending list.
      - moderate
      - Gate buffer of 10 pF or more.
      - ``system`` ripple
-     - passes: ripple at most 1.13 mV pp
+     - passes: ripple at most 1.10 mV pp
    * - R11
      - With an offset VT of 0.25 V the follower's Vds is 0.36 V at slow and Vddx too low.
      - serious
@@ -115,14 +115,14 @@ whose run does not exist yet is on the pending list.
      - The THD model's share of static error that scales with loop gain is a free choice.
      - serious
      - A 1 kHz transistor follower run with Vg and Vx held at each corner sets the model's frequency term.
-     - model bench
-     - not built yet: the model and its 1 kHz run are on the pending list
+     - model bench (row ``thd``)
+     - passes: the fitted share is 0.10, 0.14 and 0.10 at tt, slow and fast. The model gives -114.0, -118.0 and -109.4 dB and the 1 kHz run -112.4, -112.2 and -109.3 dB, both printed. At slow the model sits 5.8 dB under the run, because the run's second harmonic scales with the loop gain and its third does not, and one share cannot fit both; both figures are over 30 dB inside -78 dB
    * - S4
      - The pump spur's frequency is undefined; the doublers ripple at 20 MHz, not 10 MHz.
      - moderate
      - The spur is the largest output line among 10 MHz and its harmonics through 20 MHz, in model and transient.
-     - ``linebuf.spectrum`` tests, ``system`` (``spur_dbv``), model bench
-     - held; fixed in the measurement (``spur_dbv`` takes the largest of the 10 and 20 MHz lines, both orders tested). The system bench finds the 20 MHz line largest (-82 to -84 dBV); the model is not built yet
+     - ``linebuf.spectrum`` and ``linebuf.model`` tests, ``system`` (``spur_dbv``), model bench (rows ``spur_agreement``, ``spur``)
+     - passes: the model and the transient both take the larger of the 10 and 20 MHz lines, with ripple and gain at the same line (both orders tested). Both find the 20 MHz line largest at every corner, -93.7, -95.0 and -92.8 dBV in the model against -94.4, -96.3 and -93.4 dBV in the transient, so ``spur_agreement`` is 0.67, 1.26 and 0.56 dB against 3 dB
    * - T1
      - The loop was broken at mid-supply only. With the break at 0.15 V, mid-supply and Vdd - 0.15 V, fast gave 4.83 MHz of UGB at Vdd - 0.15 V and 58.2 deg at mid-supply, slow 7.8 dB of gain margin, and ss, 1.62 V, -40 C with res and cap low 49.5 deg.
      - serious
