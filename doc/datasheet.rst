@@ -323,8 +323,8 @@ lines give the transistors' spur.
 
 The 20 MHz line is the larger at every corner, because the two doublers ripple at twice the clock.
 The model's THD sits under the transient's by 1.6 dB at tt and 5.8 dB at slow. At slow the static curve's
-own distortion is near the DC sweep's numerical floor (about -130 dB), and the transient's second
-harmonic follows the loop-gain-scaled static one in size and phase while its third does not, so a single
+own distortion is only -129.4 dB. There the transient's second harmonic is within 2.1 dB and 1 degree
+of the static one scaled by the full loop-gain ratio, while its third is 19 dB under that, so a single
 share fits neither well. Both figures are more than 30 dB inside the specification's -78 dB. The noise is
 an estimate, because ngspice's devices are silent in transient and the pump's own noise is left out.
 
