@@ -14,13 +14,6 @@ SPUR_WINDOW_S = 5e-6
 CLOCK_HZ = 10e6
 RIPPLE_HZ = (10e6, 20e6)
 
-# The loop is broken at inn as the stability bench breaks it.
-BREAK = """
-lbreak out inn 1e6
-cinject inn probe 1
-vprobe probe 0 dc 0 ac 1
-"""
-
 # Static distortion near -110 dB needs Newton's tolerance well under a microvolt.
 TIGHT = ".options reltol=1e-7 vntol=1e-11 abstol=1e-14"
 
@@ -56,7 +49,7 @@ quit
 
 
 def loop_gain(levels):
-    analysis = BREAK + """
+    analysis = """
 .control
 set wr_vecnames
 ac dec 20 1 100k
@@ -64,7 +57,7 @@ let loop = -v(out) / v(inn)
 wrdata loop_mid.txt loop
 quit
 .endc"""
-    harness.run("loop", harness.held_body(levels, 16, analysis, loop="inn"))
+    harness.run("loop", harness.held_body(levels, 16, analysis, broken_loop=True))
     return loop.read_sweep(harness.folder() / "loop_mid.txt")
 
 

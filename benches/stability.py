@@ -5,14 +5,6 @@ import sys
 sys.path.insert(0, str(__import__("pathlib").Path(__file__).resolve().parent.parent))
 from linebuf import harness, loop  # noqa: E402
 
-# The loop is broken at inn: a large inductor closes it at DC, a large capacitor injects the test signal.
-BREAK = """
-lbreak out inn 1e6
-cinject inn probe 1
-vprobe probe 0 dc 0 ac 1
-"""
-
-
 def levels():
     top = harness.vdd()
     return {"low": 0.15, "mid": top / 2, "high": top - 0.15}
@@ -20,7 +12,7 @@ def levels():
 
 # Each run starts from no plot, so an analysis that fails leaves no stale vector for the next line to read.
 def analysis(inputs):
-    lines = [BREAK, ".control", "set wr_vecnames"]
+    lines = [".control", "set wr_vecnames"]
     for name, volts in inputs.items():
         lines += [
             "destroy all",
@@ -42,7 +34,7 @@ def main():
     inputs = levels()
     for name in inputs:
         (harness.folder() / f"loop_{name}.txt").unlink(missing_ok=True)
-    text = harness.run("loop", harness.held_body(held, 16, analysis(inputs), loop="inn"))
+    text = harness.run("loop", harness.held_body(held, 16, analysis(inputs), broken_loop=True))
     for name, volts in inputs.items():
         output = harness.value(text, f"output_v_{name}")
         if abs(output - volts) > 0.01:

@@ -106,8 +106,15 @@ def held_levels(analysis):
     return levels
 
 
-def held_body(levels, code, analysis, input_line="vinput input_source 0 dc {vdd/2}", loop="out", netlist_text=None, ripple=False):
+# The loop is broken at inn: a large inductor closes it at DC, a large capacitor injects the test signal.
+LOOP_BREAK = """lbreak out inn 1e6
+cinject inn probe 1
+vprobe probe 0 dc 0 ac 1"""
+
+
+def held_body(levels, code, analysis, input_line="vinput input_source 0 dc {vdd/2}", broken_loop=False, netlist_text=None, ripple=False):
     """A deck body of the circuit with the clock stopped and vx, vg held at a pump transient's levels.
+    With `broken_loop`, inn is fed back through LOOP_BREAK, so the loop gain is -v(out) / v(inn).
     `netlist_text` replaces signoff's netlist, for a bench that plants a deliberate offset."""
     netlist = folder() / ("held_cells_ripple.spice" if ripple else "held_cells.spice")
     netlist.write_text(held(netlist_text or cells(), levels["vx"], levels["vg"], ripple))
@@ -115,7 +122,8 @@ def held_body(levels, code, analysis, input_line="vinput input_source 0 dc {vdd/
 .include "{netlist}"
 .include "{ROOT}/cells/linebuf.spice"
 .include "{ROOT}/benches/environment_held.spice"
-xdut vdd 0 inp {loop} out clk ibias trim4 trim3 trim2 trim1 trim0 vddx linebuf
+xdut vdd 0 inp {"inn" if broken_loop else "out"} out clk ibias trim4 trim3 trim2 trim1 trim0 vddx linebuf
+{LOOP_BREAK if broken_loop else ""}
 {input_line}
 rinput input_source inp 600
 {trim_sources(code)}
