@@ -28,8 +28,8 @@ wrdata transfer.txt v(inp) v(out)
 quit
 .endc"""
     harness.run("transfer", harness.held_body(levels, 16, analysis))
-    table = read_columns(harness.folder() / "transfer.txt", 4)
-    return table[:, 1], table[:, 3]
+    _, waves = spectrum.read_wrdata(harness.folder() / "transfer.txt", ["inp", "out"])
+    return waves["inp"], waves["out"]
 
 
 def tone(levels):
@@ -90,24 +90,8 @@ quit
 .endc"""
     line = "vinput input_source 0 dc {vdd/2} ac 1"
     harness.run("noise", harness.held_body(levels, 16, analysis, input_line=line))
-    table = read_columns(harness.folder() / "noise.txt", 4)
-    if np.any(table[:, 0] != table[:, 2]):
-        raise ValueError("noise.txt: the output and input spectra are on different frequencies")
-    return table[:, 0], table[:, 1]
-
-
-def read_columns(path, width):
-    rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields or (number == 1 and not spectrum.looks_numeric(fields[0])):
-            continue
-        if len(fields) != width:
-            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {width}")
-        rows.append([float(text) for text in fields])
-    if not rows:
-        raise ValueError(f"{path}: no data rows")
-    return np.array(rows)
+    frequency, spectra = spectrum.read_wrdata(harness.folder() / "noise.txt", ["onoise", "inoise"])
+    return frequency, spectra["onoise"]
 
 
 def main():

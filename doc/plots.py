@@ -18,19 +18,11 @@ SIZE = (6.4, 3.6)
 DPI = 100
 
 
-def columns(path, width):
-    rows = [line.split() for line in Path(path).read_text().splitlines()]
-    rows = [row for row in rows if row and spectrum.looks_numeric(row[0])]
-    if not rows or any(len(row) != width for row in rows):
-        raise ValueError(f"{path}: not a table of {width} columns")
-    return np.array(rows, dtype=float)
-
-
 def deviation(spec, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        table = columns(spec / "model" / corner / "transfer.txt", 4)
-        inputs, outputs = table[:, 1], table[:, 3]
+        _, waves = spectrum.read_wrdata(spec / "model" / corner / "transfer.txt", ["inp", "out"])
+        inputs, outputs = waves["inp"], waves["out"]
         line = np.polyval(np.polyfit(inputs, outputs, 1), inputs)
         axes.plot(inputs, (outputs - line) * 1e6, label=corner)
     axes.set_xlabel("input (V)")
@@ -61,8 +53,8 @@ def loop_gain(spec, out):
 def noise(spec, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        table = columns(spec / "model" / corner / "noise.txt", 4)
-        axes.loglog(table[:, 2], table[:, 3] * 1e9, label=corner)
+        frequency, spectra = spectrum.read_wrdata(spec / "model" / corner / "noise.txt", ["onoise", "inoise"])
+        axes.loglog(frequency, spectra["inoise"] * 1e9, label=corner)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/sqrt(Hz))")
     axes.set_title("Input noise density, clock stopped (.noise estimate)")
