@@ -88,8 +88,7 @@ def output_spectrum(spec, out):
     window = times >= times[-1] - 5e-6
     periods = 50
     uniform = spectrum.resample(times[window], waves["out"][window], 10e6, periods, 64, 8)
-    hann = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(uniform.size) / uniform.size)
-    peaks = 2 * spectrum.amplitudes((uniform - uniform.mean()) * hann)
+    peaks = spectrum.hann_amplitudes(uniform)
     frequency = np.arange(peaks.size) * 10e6 / periods
     rms = np.maximum(peaks / np.sqrt(2), 1e-12)
     figure, axes = plt.subplots(figsize=SIZE)

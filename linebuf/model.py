@@ -127,12 +127,3 @@ def spur_lines(ripple_peak, ripple_gain):
     if sorted(ripple_peak) != sorted(ripple_gain):
         raise ValueError(f"ripple lines at {sorted(ripple_peak)} Hz and gains at {sorted(ripple_gain)} Hz differ")
     return {frequency: ripple_peak[frequency] * abs(ripple_gain[frequency]) for frequency in ripple_peak}
-
-
-def largest_dbv(lines):
-    """The largest of a set of peak line amplitudes keyed by frequency, as (dBV rms, frequency)."""
-    if not lines:
-        raise ValueError("no lines")
-    frequency = max(lines, key=lambda key: lines[key])
-    peak = lines[frequency]
-    return (20 * math.log10(peak / math.sqrt(2)) if peak > 0 else -math.inf), frequency

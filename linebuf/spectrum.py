@@ -98,16 +98,26 @@ def clock_lines(times, values, clock_hz=10e6, up_to_hz=20e6):
         raise ValueError(f"record holds {periods} clock periods, fewer than 4")
     uniform = resample(times, values, clock_hz, periods, 8 * orders + 8, orders)
 
-    # Hann window, coherent gain 1/2
-    hann = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(uniform.size) / uniform.size)
-    spectrum = 2 * amplitudes((uniform - uniform.mean()) * hann)
+    spectrum = hann_amplitudes(uniform)
     return {order * clock_hz: float(spectrum[order * periods]) for order in range(1, orders + 1)}
+
+
+def hann_amplitudes(uniform):
+    """Peak amplitude of every bin under a Hann window (coherent gain 1/2), the mean taken out first."""
+    hann = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(uniform.size) / uniform.size)
+    return 2 * amplitudes((uniform - uniform.mean()) * hann)
+
+
+def largest_dbv(lines):
+    """The largest of a set of peak line amplitudes keyed by frequency, as (dBV rms, frequency in Hz)."""
+    if not lines:
+        raise ValueError("no lines")
+    return max((dbv(peak), frequency) for frequency, peak in lines.items())
 
 
 def spur_dbv(times, values, clock_hz=10e6, up_to_hz=20e6):
     """Largest line at the clock and its harmonics through up_to_hz, as (dBV, frequency in Hz)."""
-    lines = clock_lines(times, values, clock_hz, up_to_hz)
-    return max((dbv(peak), frequency) for frequency, peak in lines.items())
+    return largest_dbv(clock_lines(times, values, clock_hz, up_to_hz))
 
 
 def read_wrdata(path, columns):

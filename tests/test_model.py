@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from linebuf import model
+from linebuf import model, spectrum
 
 CENTRE = 0.9
 AMPLITUDE = 0.6
@@ -159,12 +159,12 @@ def test_spur_is_the_largest_line_in_both_orders():
     ripple = {10e6: 1e-3, 20e6: 2e-3}
     low = {10e6: 0.01, 20e6: 0.002}
     high = {10e6: 0.001, 20e6: 0.02}
-    assert model.largest_dbv(model.spur_lines(ripple, low)) == (pytest.approx(20 * math.log10(1e-5 / math.sqrt(2))), 10e6)
-    assert model.largest_dbv(model.spur_lines(ripple, high)) == (pytest.approx(20 * math.log10(4e-5 / math.sqrt(2))), 20e6)
+    assert spectrum.largest_dbv(model.spur_lines(ripple, low)) == (pytest.approx(20 * math.log10(1e-5 / math.sqrt(2))), 10e6)
+    assert spectrum.largest_dbv(model.spur_lines(ripple, high)) == (pytest.approx(20 * math.log10(4e-5 / math.sqrt(2))), 20e6)
 
 
 def test_spur_lines_need_matching_frequencies():
     with pytest.raises(ValueError):
         model.spur_lines({10e6: 1e-3}, {20e6: 0.01})
     with pytest.raises(ValueError):
-        model.largest_dbv({})
+        spectrum.largest_dbv({})
