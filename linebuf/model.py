@@ -98,12 +98,9 @@ def modelled_harmonics(static, ratio, share):
 def band_noise_vrms(frequency, density, band=BAND_HZ):
     """Noise over the band from a density in V/sqrt(Hz), by the trapezoid rule on the power density,
     with the band's edges interpolated."""
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 10:
-        raise ValueError(f"noise spectrum of {frequency.size} points with density {density.shape}")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))) or np.any(density < 0):
-        raise ValueError("noise spectrum holds a non-finite or negative point")
+    frequency, density = spectrum.paired(frequency, density, ("frequency", "density"), 10)
+    if np.any(density < 0):
+        raise ValueError("noise spectrum holds a negative density")
     if np.any(np.diff(frequency) <= 0):
         raise ValueError("noise frequencies do not rise")
     if frequency[0] > band[0] * (1 + 1e-6) or frequency[-1] < band[1] * (1 - 1e-6):
