@@ -123,7 +123,13 @@ proc channel {nets labels through right} {
     set right_ports [concat [dict keys [dict filter $labels value 1]] $through]
     foreach net $nets {
         lassign $track($net) centre width
-        set start [expr {$net in $left_ports ? 0 : [tcl::mathfunc::min {*}$span($net)] - 1}]
+        if {$net in $left_ports} {
+            set start 0
+        } elseif {[info exists span($net)]} {
+            set start [expr {[tcl::mathfunc::min {*}$span($net)] - 1}]
+        } else {
+            set start [expr {$right - 1}]
+        }
         if {$net in $right_ports} {
             set end $right
         } elseif {[info exists span($net)]} {
