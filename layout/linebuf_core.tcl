@@ -6,6 +6,8 @@
 # clock driver, inside its own substrate ring: its top ports (inp, inn, vddx) meet metal2 lines in the
 # gap under the clock driver, and its bottom ports run on to the core's bottom edge.
 
+# Run alone, the script writes the core's GDS. The macro's script sources it with assembling set.
+set core_alone [expr {![info exists assembling]}]
 set assembling 1
 foreach block {linebuf_pump linebuf_input} {
     source [file join [file dirname [info script]] $block.tcl]
@@ -160,8 +162,10 @@ name clk metal2 0 [expr {$y - $width / 2.0}] 0.4 [expr {$y + $width / 2.0}] [exp
 # Output
 
 select top cell
-file mkdir build/layout
-gds write build/layout/linebuf_core.gds
 lassign [box values] x1 y1 x2 y2
 puts "linebuf_core: [grid [expr {$x2 - $x1}]] x [grid [expr {$y2 - $y1}]] um"
-quit -noprompt
+if {$core_alone} {
+    file mkdir build/layout
+    gds write build/layout/linebuf_core.gds
+    quit -noprompt
+}

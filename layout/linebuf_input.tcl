@@ -3,7 +3,7 @@
 drc off
 units microns
 snap internal
-load linebuf_input
+load linebuf_input_drawn
 
 # Helpers
 
@@ -553,6 +553,12 @@ dict for {key xs} $lines {
 set cell_right [expr {$band_ring_right + 0.41 + 0.5 + 1.5 + 0.41}]
 set cell_top [expr {$ring_top + 0.41 + 0.5 + 1.5 + 0.41}]
 tapring mvpsubdiff mvpsubdiffcont 0 0 $cell_right $cell_top
+
+# The drawing is flattened into the cell, so that the thick-oxide marker round the devices and the tap
+# bars is generated in one level. With the devices as children, the marker of the parent and of the
+# devices disagreed in 30 nm slivers along the sink rows' tap bars.
+flatten linebuf_input
+load linebuf_input -silent
 
 # Ports, each on its trunk's metal3 at the top or the bottom edge of the cell
 
