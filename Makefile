@@ -8,33 +8,44 @@ test:
 	python3 -m pytest -q tests
 
 # the whole buffer at one corner: power-up, pump start, idle and a 100 kHz tone
-sim:
+sim: layout
 	signoff sim $(CONFIG) system --corner $(CORNER)
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
-# Drawn layouts: the core's script sources the blocks' scripts, so its GDS holds them. Run alone, a
-# block's script writes its own GDS (make build/layout/linebuf_pump.gds writes the clock driver's too).
+# Drawn layouts: the core's script sources the scripts of its blocks, and the macro's script sources
+# the core's and the other blocks' scripts, so each GDS holds its blocks. Run alone, a block's script
+# writes its own GDS (make build/layout/linebuf_pump.gds writes the clock driver's too).
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/linebuf_core.gds
+layout: build/layout/linebuf_core.gds build/layout/linebuf.gds build/layout/linebuf.lef
 
 # Magic leaves with status 0 after an error in the script, so the old GDS goes first and a missing
-# one fails.
+# one fails. A feedback entry (a CIF error such as parent and child disagreeing on a layer) fails too.
 build/layout/%.gds: layout/%.tcl
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) $<
-	test -s $@
+	rm -f $@ build/layout/$*.lef
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	grep -E "^[a-z_]+: [0-9.]+ x [0-9.]+ um" build/layout/$*.log || true
+	test -s $@ || { tail -20 build/layout/$*.log; echo "Magic wrote no $@"; exit 1; }
+	! grep -E "problems? occurred" build/layout/$*.log
 
 build/layout/%.png: build/layout/%.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
 
-# the committed picture of the core
-layout-picture: build/layout/linebuf_core.png
-	cp $< doc/linebuf_core.png
+# the committed pictures of the core and the macro
+layout-picture: build/layout/linebuf_core.png build/layout/linebuf.png
+	cp build/layout/linebuf_core.png doc/linebuf_core.png
+	cp build/layout/linebuf.png doc/linebuf.png
 
-build/layout/linebuf_core.gds: $(wildcard layout/*.tcl)
+build/layout/linebuf_core.gds: layout/linebuf_pump.tcl layout/linebuf_input.tcl
+
+build/layout/linebuf.gds: $(wildcard layout/*.tcl)
+
+# The macro's script writes its LEF beside its GDS.
+build/layout/linebuf.lef: build/layout/linebuf.gds
+	test -s $@
 
 # the datasheet's curves, from the bench folders of the last signoff run of the buffer
 plots:
@@ -56,31 +67,31 @@ define RECORDS_BENCHES
 [[bench]]
 name = "powerup"
 command = "python3 benches/powerup.py"
-cell = ["linebuf_core", "linebuf_output", "linebuf_trim"]
+cell = ["linebuf"]
 minutes = 30
 
 [[bench]]
 name = "trimdac_mm"
 command = "python3 benches/trimdac.py"
-cell = ["linebuf_core", "linebuf_output", "linebuf_trim"]
+cell = ["linebuf"]
 minutes = 20
 
 [[bench]]
 name = "tail_ammeter"
 command = "python3 benches/tail_ammeter.py"
-cell = ["linebuf_core", "linebuf_output", "linebuf_trim"]
+cell = ["linebuf"]
 minutes = 20
 
 [[bench]]
 name = "system_mm"
 command = "python3 benches/system.py"
-cell = ["linebuf_core", "linebuf_output", "linebuf_trim"]
+cell = ["linebuf"]
 minutes = 30
 
 [[bench]]
 name = "stability_mm"
 command = "python3 benches/stability.py"
-cell = ["linebuf_core", "linebuf_output", "linebuf_trim"]
+cell = ["linebuf"]
 minutes = 30
 
 [[spec]]
@@ -159,10 +170,34 @@ vdd = 1.62
 temp = -40
 res = "low"
 cap = "low"
+
+[[corner]]
+name = "sf_cold"
+process = "sf"
+vdd = 1.62
+temp = -40
+
+[[corner]]
+name = "sf_hot"
+process = "sf"
+vdd = 1.98
+temp = 85
+
+[[corner]]
+name = "fs_cold"
+process = "fs"
+vdd = 1.62
+temp = -40
+
+[[corner]]
+name = "fs_hot"
+process = "fs"
+vdd = 1.98
+temp = 85
 endef
 export CROSSING_CORNERS
 
-CROSSINGS := cold,hot_low,hot_low_rc_high,cold_rc_low
+CROSSINGS := cold,hot_low,hot_low_rc_high,cold_rc_low,sf_cold,sf_hot,fs_cold,fs_hot
 
 .PHONY: powerup mismatch crossings tail-ammeter
 
@@ -192,10 +227,10 @@ mismatch:
 	cd $(RECORDS)/mismatch && signoff sim $(CONFIG) trimdac_mm system_mm stability_mm --corner tt \
 		--samples 8 -j $(JOBS) --out build/mismatch
 
-# each block's shortest bench at the crossings
+# each block's shortest bench at the crossings, and the transfer for the deviation beside the loop gain
 crossings:
 	$(call records_copy,crossings)
-	cd $(RECORDS)/crossings && signoff sim $(CONFIG) pump input_op output_op trimdac stability tail system \
+	cd $(RECORDS)/crossings && signoff sim $(CONFIG) pump input_op output_op trimdac stability tail system transfer \
 		--corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 
 # the tail bench's finger sum against an ammeter in the tail, on the schematic

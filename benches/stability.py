@@ -53,6 +53,7 @@ def main():
     print(f"phase_margin_deg = {worst['phase_margin_deg'][0]:.2f}")
     print(f"ugb_mhz = {worst['ugb_hz'][0] / 1e6:.3f}")
     print(f"gain_margin_db = {worst['gain_margin_db'][0]:.2f}")
+    print(f"dc_loop_gain_db = {worst['dc_gain_db'][0]:.2f}")
 
 
 if __name__ == "__main__":

@@ -44,18 +44,42 @@ def cells(path=None):
     return Path(path or os.environ["SIGNOFF_NETLIST"]).read_text()
 
 
+# Where the doubler outputs live: in the core's own subcircuit when the core is a cell of the netlist
+# (the schematic, or the core extracted alone), and as the flattened core's nets in the extracted macro.
+CORE_NETS = (("linebuf_core", ""), ("linebuf", "xcore_"))
+
+
+def flat(netlist_text):
+    """True when the macro is one extracted subcircuit, whose inner nets are named as x1_n."""
+    match = re.search(r"(?ims)^\.subckt\s+linebuf\s.*?^\.ends", netlist_text)
+    return bool(match) and not re.search(r"(?im)^x\S*\s[^\n]*\slinebuf_core\s*$", match[0])
+
+
+def probes(text, netlist_text=None):
+    """Deck text with inner nets named as in the schematic (v(xdut.xcore.vx)) renamed as the simulated
+    netlist has them (v(xdut.xcore_vx) in the flat extracted macro)."""
+    if not flat(cells() if netlist_text is None else netlist_text):
+        return text
+    return re.sub(r"\bxdut\.((?:x\w+\.)+)(\w+)", lambda match: "xdut." + match[1].replace(".", "_") + match[2], text)
+
+
 def held(netlist_text, vx, vg, ripple=False):
-    """Insert sources on the doubler outputs into the core's subcircuit. The nets vx and vg are labelled
-    in the drawn core, so they keep their names in the extraction; a core without them raises, since a
-    source on a new net would hold nothing. With `ripple`, the vx source carries a unit AC signal."""
-    match = re.search(r"(?ims)^\.subckt\s+linebuf_core\b.*?^(?=\.ends)", netlist_text)
-    if not match:
-        raise ValueError("the netlist has no linebuf_core")
+    """Insert sources on the doubler outputs into the subcircuit that holds them. The nets vx and vg are
+    labelled in the drawn core, so they keep their names in the extraction; a netlist without them raises,
+    since a source on a new net would hold nothing. With `ripple`, the vx source carries a unit AC signal."""
+    for name, prefix in CORE_NETS:
+        if name == "linebuf" and not flat(netlist_text):
+            continue
+        match = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?^(?=\.ends)", netlist_text)
+        if match:
+            break
+    else:
+        raise ValueError("the netlist has no linebuf_core and no extracted linebuf")
     body = re.sub(r"(?m)^\s*\*.*$", "", match[0]).lower()
     for net in ("vx", "vg"):
-        if not re.search(rf"(?m)^[xmc]\S*\s(?:[^\n=]*\s)?{net}(?=\s)", body):
-            raise ValueError(f"no device of linebuf_core is on the net {net}")
-    sources = f"vhold_x vx vss dc {vx:.6f}{' ac 1' if ripple else ''}\nvhold_g vg vss dc {vg:.6f}\n"
+        if not re.search(rf"(?m)^[xmc]\S*\s(?:[^\n=]*\s)?{prefix}{net}(?=\s)", body):
+            raise ValueError(f"no device of {name} is on the net {prefix}{net}")
+    sources = f"vhold_x {prefix}vx vss dc {vx:.6f}{' ac 1' if ripple else ''}\nvhold_g {prefix}vg vss dc {vg:.6f}\n"
     return netlist_text[:match.end()] + sources + netlist_text[match.end():]
 
 
@@ -76,7 +100,7 @@ quit
     body = f"""
 .include "{os.environ['SIGNOFF_NETLIST']}"
 .include "{ROOT}/cells/linebuf.spice"
-.include "{ROOT}/benches/environment_warm.spice"
+{(ROOT / "benches/environment_warm.spice").read_text()}
 .options reltol={reltol} vntol=1e-9
 xdut vdd 0 inp out out clk ibias trim4 trim3 trim2 trim1 trim0 vddx linebuf
 vinput input_source 0 dc {{vdd/2}}
@@ -91,7 +115,7 @@ rinput input_source inp 600
 .meas tran level_inp avg v(inp) from={stop - 3}u to={stop}u
 {record}
 """
-    text = run(f"pump_code{code}", body)
+    text = run(f"pump_code{code}", probes(body))
     levels = {name: value(text, f"level_{name}") for name in ("vx", "vg", "vddx", "out", "inp")}
     levels["offset"] = levels["out"] - levels["inp"]
     return levels
@@ -176,7 +200,9 @@ def whole_circuit(deck, name):
     print(f"stress_devices = {len(devices)}")
     declared = re.findall(r"(?im)^\.param\s+(\w+)\s*=", body.read_text())
     parameters = [f".param {name}={os.environ[f'SIGNOFF_{name.upper()}']}" for name in declared if f"SIGNOFF_{name.upper()}" in os.environ]
-    lines = [f'.include "{os.environ["SIGNOFF_NETLIST"]}"', f'.include "{body}"', *parameters, *stress.control_block(devices)]
+    translated = folder() / f"{name}_body.spice"
+    translated.write_text(probes(body.read_text()).replace(".include ", f".include {body.parent}/"))
+    lines = [f'.include "{os.environ["SIGNOFF_NETLIST"]}"', f'.include "{translated}"', *parameters, *stress.control_block(devices)]
     return run(name, "\n".join(lines)), devices
 
 

@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass, field
 
 TAIL_MODEL = "sky130_fd_pr__pfet_g5v0d10v5"
-HOLDERS = ("linebuf_input", "linebuf_core")
+HOLDERS = ("linebuf_input", "linebuf_core", "linebuf")
 TAIL_NET = "tail"
 SOURCE_NET = "vddx"
 

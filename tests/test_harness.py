@@ -23,9 +23,40 @@ def test_held_without_the_net_fails(renamed):
         harness.held(CORE.replace(f" {renamed} ", " xpump_other "), 3.4, 3.7)
 
 
+MACRO = """.subckt linebuf vdd vss inp inn out
+X0 xcore_vx xcore_vg vddx vss sky130_fd_pr__nfet_05v0_nvt w=100 l=1
+X1 xcore_vx xcore_xpump_fly_a sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+.ends
+"""
+
+HIERARCHY = """.subckt linebuf vdd vss inp inn out
+xcore vdd vss vddx inp inn clk ibias nbias fold_a fold_b iout_p iout_n linebuf_core
+.ends
+"""
+
+
 def test_held_without_a_core_fails():
     with pytest.raises(ValueError, match="no linebuf_core"):
-        harness.held(".subckt linebuf a\n.ends\n", 3.4, 3.7)
+        harness.held(HIERARCHY, 3.4, 3.7)
+
+
+def test_held_sources_go_on_the_flattened_core_nets():
+    text = harness.held(MACRO, 3.4, 3.7, ripple=True)
+    assert "vhold_x xcore_vx vss dc 3.400000 ac 1" in text
+    assert "vhold_g xcore_vg vss dc 3.700000" in text
+    assert text.index("vhold_g") < text.index(".ends")
+
+
+def test_held_on_a_macro_without_the_net_fails():
+    with pytest.raises(ValueError, match="net xcore_vg"):
+        harness.held(MACRO.replace("xcore_vg", "xcore_other"), 3.4, 3.7)
+
+
+def test_probes_follow_the_netlist():
+    deck = ".save v(xdut.xcore.vx) v(out)\n.ic v(xdut.xcore.xpump.fly_a)=1"
+    assert harness.probes(deck, MACRO) == ".save v(xdut.xcore_vx) v(out)\n.ic v(xdut.xcore_xpump_fly_a)=1"
+    assert harness.probes(deck, HIERARCHY + CORE) == deck
+    assert harness.probes(deck, CORE) == deck
 
 
 SCHEMATIC = """.subckt linebuf_input vddx inp inn tail fold_a fold_b ptail tref
