@@ -94,6 +94,21 @@ command = "python3 benches/stability.py"
 cell = ["linebuf"]
 minutes = 30
 
+[[bench]]
+name = "drift"
+command = "python3 benches/drift.py"
+cell = ["linebuf"]
+minutes = 30
+
+[[spec]]
+name = "offset_drift_planted"
+figure = "drift.drift_uv_per_c"
+max = 3
+unit = "uV/C"
+samples = 8
+stretch = true
+about = "Post-trim offset drift, -40 C to 85 C, code held from 27 C, worst of planted pair offsets of 2 and 4 mV of either sign"
+
 [[spec]]
 name = "trim_step_mismatch"
 figure = "trimdac_mm.step_mv"
@@ -199,7 +214,7 @@ export CROSSING_CORNERS
 
 CROSSINGS := cold,hot_low,hot_low_rc_high,cold_rc_low,sf_cold,sf_hot,fs_cold,fs_hot
 
-.PHONY: powerup mismatch crossings tail-ammeter
+.PHONY: powerup mismatch crossings tail-ammeter drift
 
 # Each record runs in its own copy of the last commit, with the entries above appended and the layouts
 # built, so that records can run side by side.
@@ -226,6 +241,11 @@ mismatch:
 	$(call records_copy,mismatch)
 	cd $(RECORDS)/mismatch && signoff sim $(CONFIG) trimdac_mm system_mm stability_mm --corner tt \
 		--samples 8 -j $(JOBS) --out build/mismatch
+
+# post-trim drift against planted pair offsets of 2 and 4 mV of either sign, over the eight samples
+drift:
+	$(call records_copy,drift)
+	cd $(RECORDS)/drift && signoff sim $(CONFIG) drift --corner tt --samples 8 -j $(JOBS) --out build/drift
 
 # each block's shortest bench at the crossings, and the transfer for the deviation beside the loop gain
 crossings:

@@ -31,6 +31,10 @@ xtrim vdd vss nbias trim4 trim3 trim2 trim1 trim0 fold_a fold_b linebuf_trim
 .control
 set num_threads=1
 
+* device fields kept apart, so that a loop can build each finger's name
+set nid = .msky130_fd_pr__nfet_01v8[id]
+set pid = .msky130_fd_pr__pfet_01v8_lvt[id]
+
 * output 0.15 V
 op
 let outn_margin_lo = v(out) - @m.xout.xoutn0.msky130_fd_pr__nfet_01v8[vdsat]
@@ -47,8 +51,18 @@ let iout_p_margin_lo = iout_p_lo - iout_p_need_lo
 let out_lo = v(out)
 let fold_a_lo = v(fold_a)
 let fold_b_lo = v(fold_b)
-let outn_ua_lo = abs(@m.xout.xoutn0.msky130_fd_pr__nfet_01v8[id]+@m.xout.xoutn1.msky130_fd_pr__nfet_01v8[id]+@m.xout.xoutn2.msky130_fd_pr__nfet_01v8[id]+@m.xout.xoutn3.msky130_fd_pr__nfet_01v8[id]+@m.xout.xoutn4.msky130_fd_pr__nfet_01v8[id])*1e6
-let outp_ua_lo = abs(@m.xout.xoutp0.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp1.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp2.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp3.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp4.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp5.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp6.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp7.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp8.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp9.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp10.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp11.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp12.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp13.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp14.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp15.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp16.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp17.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp18.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp19.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp20.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp21.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp22.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+let outn_ua_lo = 0
+let outp_ua_lo = 0
+let finger = 0
+repeat 98
+  set nfinger = @m.xout.xoutn$&finger
+  set pfinger = @m.xout.xoutp$&finger
+  let outn_ua_lo = outn_ua_lo + $nfinger$nid
+  let outp_ua_lo = outp_ua_lo + $pfinger$pid
+  let finger = finger + 1
+end
+let outn_ua_lo = abs(outn_ua_lo)*1e6
+let outp_ua_lo = abs(outp_ua_lo)*1e6
 print out_lo fold_a_lo fold_b_lo outn_ua_lo outp_ua_lo outn_margin_lo outp_margin_lo sinka_margin_lo sinkb_margin_lo casca_margin_lo cascb_margin_lo mirror_margin_lo mircas_margin_lo iout_p_lo iout_p_need_lo iout_p_margin_lo
 let vtop = v(vdd) - 0.15
 
@@ -69,8 +83,18 @@ let iout_p_margin_hi = iout_p_hi - iout_p_need_hi
 let out_hi = v(out)
 let fold_a_hi = v(fold_a)
 let fold_b_hi = v(fold_b)
-let outn_ua_hi = abs(@m.xout.xoutn0.msky130_fd_pr__nfet_01v8[id]+@m.xout.xoutn1.msky130_fd_pr__nfet_01v8[id]+@m.xout.xoutn2.msky130_fd_pr__nfet_01v8[id]+@m.xout.xoutn3.msky130_fd_pr__nfet_01v8[id]+@m.xout.xoutn4.msky130_fd_pr__nfet_01v8[id])*1e6
-let outp_ua_hi = abs(@m.xout.xoutp0.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp1.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp2.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp3.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp4.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp5.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp6.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp7.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp8.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp9.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp10.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp11.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp12.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp13.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp14.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp15.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp16.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp17.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp18.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp19.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp20.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp21.msky130_fd_pr__pfet_01v8_lvt[id]+@m.xout.xoutp22.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+let outn_ua_hi = 0
+let outp_ua_hi = 0
+let finger = 0
+repeat 98
+  set nfinger = @m.xout.xoutn$&finger
+  set pfinger = @m.xout.xoutp$&finger
+  let outn_ua_hi = outn_ua_hi + $nfinger$nid
+  let outp_ua_hi = outp_ua_hi + $pfinger$pid
+  let finger = finger + 1
+end
+let outn_ua_hi = abs(outn_ua_hi)*1e6
+let outp_ua_hi = abs(outp_ua_hi)*1e6
 print out_hi fold_a_hi fold_b_hi outn_ua_hi outp_ua_hi outn_margin_hi outp_margin_hi sinka_margin_hi sinkb_margin_hi casca_margin_hi cascb_margin_hi mirror_margin_hi mircas_margin_hi iout_p_hi iout_p_need_hi iout_p_margin_hi
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Production trim of one mismatch sample: the search on operating points, offsets from whole-circuit transients."""
+"""Production trim of one mismatch sample: the search on operating points, the trimmed offset from a whole-circuit transient."""
 
 import sys
 
@@ -15,12 +15,12 @@ def offset_at(levels, code, temp=None):
 
 
 def main():
-    untrimmed = harness.pump_transient(16)
-    print("* search decisions on operating points with vx and vg held at the untrimmed transient's levels")
-    print(f"offset_untrimmed_mv = {abs(untrimmed['offset']) * 1e3:.4f}")
-    print(f"offset_untrimmed_held_mv = {abs(offset_at(untrimmed, 16)) * 1e3:.4f}")
+    levels = harness.held_levels("search")
+    result = trim.search(lambda code: offset_at(levels, code), DIRECTION)
 
-    result = trim.search(lambda code: offset_at(untrimmed, code), DIRECTION)
+    # The search's first decision is at the untrimmed code, so its operating point gives the untrimmed offset.
+    untrimmed = abs(result.offsets[16]) * 1e3
+    print(f"offset_untrimmed_mv = {untrimmed:.4f}")
     print(f"trim_code = {result.code}")
     print(f"search_offset_mv = {result.offset * 1e3:.4f}")
 

@@ -23,56 +23,238 @@ xfloatp iout_p classp gatep gatep sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 
 * NMOS translinear stack
 xstacknsrc classn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 10 uA, twice the reference
 xstackn2 classn classn stackn vss sky130_fd_pr__nfet_01v8_lvt w=29 l=2 ad=8.41 as=8.41 pd=58.58 ps=58.58  $ the floating NMOS's idle density at 10 uA
-xstackn1 stackn stackn vss vss sky130_fd_pr__nfet_01v8 w=3.07 l=0.5 ad=0.89 as=0.89 pd=6.72 ps=6.72  $ an output finger's idle density at 10 uA: about 210 uA over five fingers at tt, 144 at slow
+* Six fingers of the output NMOS's shape, drawn among its 98, so that the idle current follows the
+* finger ratio of 49 to 3: about 205 uA at tt and 129 uA at slow, for 10 uA here.
+xstackn1_0 stackn stackn vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xstackn1_1 stackn stackn vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xstackn1_2 stackn stackn vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xstackn1_3 stackn stackn vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xstackn1_4 stackn stackn vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xstackn1_5 stackn stackn vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
 
 * PMOS translinear stack
-xstackp1 stackp stackp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56.4 l=1 ad=16.36 as=16.36 pd=113.38 ps=113.38  $ an output finger's idle density at 10 uA, so the PMOS idles with the NMOS
+* six fingers of the output PMOS's shape, drawn among its 98, so the PMOS idles with the NMOS
+xstackp1_0 stackp stackp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xstackp1_1 stackp stackp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xstackp1_2 stackp stackp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xstackp1_3 stackp stackp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xstackp1_4 stackp stackp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xstackp1_5 stackp stackp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
 xstackp2 classp classp stackp stackp sky130_fd_pr__pfet_01v8_lvt w=77.4 l=2 ad=22.45 as=22.45 pd=155.38 ps=155.38  $ the floating PMOS's idle density at 10 uA
 xstackpsnk classp nbias18 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 10 uA, twice the reference
 
 * output devices
-xoutn0 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 42 uA a finger at idle (tt), for the output pole at cold
-xoutn1 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 42 uA a finger at idle (tt), for the output pole at cold
-xoutn2 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 42 uA a finger at idle (tt), for the output pole at cold
-xoutn3 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 42 uA a finger at idle (tt), for the output pole at cold
-xoutn4 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 42 uA a finger at idle (tt), for the output pole at cold
-xoutp0 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60 pd=80.58 ps=80.58  $ W/L 920 in all, Vdsat 0.08 to 0.14 V at Vdd - 0.15 V, L = 1 keeps DIBL out of the class-AB loop
-xoutp1 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60 pd=80.58 ps=80.58  $ W/L 920 in all, Vdsat 0.08 to 0.14 V at Vdd - 0.15 V, L = 1 keeps DIBL out of the class-AB loop
-xoutp2 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60 pd=80.58 ps=80.58  $ W/L 920 in all, Vdsat 0.08 to 0.14 V at Vdd - 0.15 V, L = 1 keeps DIBL out of the class-AB loop
-xoutp3 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60 pd=80.58 ps=80.58  $ W/L 920 in all, Vdsat 0.08 to 0.14 V at Vdd - 0.15 V, L = 1 keeps DIBL out of the class-AB loop
-xoutp4 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60 pd=80.58 ps=80.58  $ W/L 920 in all, Vdsat 0.08 to 0.14 V at Vdd - 0.15 V, L = 1 keeps DIBL out of the class-AB loop
-xoutp5 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60 pd=80.58 ps=80.58  $ W/L 920 in all, Vdsat 0.08 to 0.14 V at Vdd - 0.15 V, L = 1 keeps DIBL out of the class-AB loop
-xoutp6 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60 pd=80.58 ps=80.58  $ W/L 920 in all, Vdsat 0.08 to 0.14 V at Vdd - 0.15 V, L = 1 keeps DIBL out of the class-AB loop
-xoutp7 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60 pd=80.58 ps=80.58  $ W/L 920 in all, Vdsat 0.08 to 0.14 V at Vdd - 0.15 V, L = 1 keeps DIBL out of the class-AB loop
-xoutp8 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60 pd=80.58 ps=80.58  $ W/L 920 in all, Vdsat 0.08 to 0.14 V at Vdd - 0.15 V, L = 1 keeps DIBL out of the class-AB loop
-xoutp9 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60 pd=80.58 ps=80.58  $ W/L 920 in all, Vdsat 0.08 to 0.14 V at Vdd - 0.15 V, L = 1 keeps DIBL out of the class-AB loop
-xoutp10 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60 pd=80.58 ps=80.58  $ W/L 920 in all, Vdsat 0.08 to 0.14 V at Vdd - 0.15 V, L = 1 keeps DIBL out of the class-AB loop
-xoutp11 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60 pd=80.58 ps=80.58  $ W/L 920 in all, Vdsat 0.08 to 0.14 V at Vdd - 0.15 V, L = 1 keeps DIBL out of the class-AB loop
-xoutp12 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60 pd=80.58 ps=80.58  $ W/L 920 in all, Vdsat 0.08 to 0.14 V at Vdd - 0.15 V, L = 1 keeps DIBL out of the class-AB loop
-xoutp13 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60 pd=80.58 ps=80.58  $ W/L 920 in all, Vdsat 0.08 to 0.14 V at Vdd - 0.15 V, L = 1 keeps DIBL out of the class-AB loop
-xoutp14 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60 pd=80.58 ps=80.58  $ W/L 920 in all, Vdsat 0.08 to 0.14 V at Vdd - 0.15 V, L = 1 keeps DIBL out of the class-AB loop
-xoutp15 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60 pd=80.58 ps=80.58  $ W/L 920 in all, Vdsat 0.08 to 0.14 V at Vdd - 0.15 V, L = 1 keeps DIBL out of the class-AB loop
-xoutp16 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60 pd=80.58 ps=80.58  $ W/L 920 in all, Vdsat 0.08 to 0.14 V at Vdd - 0.15 V, L = 1 keeps DIBL out of the class-AB loop
-xoutp17 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60 pd=80.58 ps=80.58  $ W/L 920 in all, Vdsat 0.08 to 0.14 V at Vdd - 0.15 V, L = 1 keeps DIBL out of the class-AB loop
-xoutp18 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60 pd=80.58 ps=80.58  $ W/L 920 in all, Vdsat 0.08 to 0.14 V at Vdd - 0.15 V, L = 1 keeps DIBL out of the class-AB loop
-xoutp19 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60 pd=80.58 ps=80.58  $ W/L 920 in all, Vdsat 0.08 to 0.14 V at Vdd - 0.15 V, L = 1 keeps DIBL out of the class-AB loop
-xoutp20 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60 pd=80.58 ps=80.58  $ W/L 920 in all, Vdsat 0.08 to 0.14 V at Vdd - 0.15 V, L = 1 keeps DIBL out of the class-AB loop
-xoutp21 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60 pd=80.58 ps=80.58  $ W/L 920 in all, Vdsat 0.08 to 0.14 V at Vdd - 0.15 V, L = 1 keeps DIBL out of the class-AB loop
-xoutp22 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.60 as=11.60 pd=80.58 ps=80.58  $ W/L 920 in all, Vdsat 0.08 to 0.14 V at Vdd - 0.15 V, L = 1 keeps DIBL out of the class-AB loop
+* NMOS, 98 fingers in two-finger units that share a drain, W = 50 in all, about 205 uA at idle (tt) for the output pole at cold
+xoutn0 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn1 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn2 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn3 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn4 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn5 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn6 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn7 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn8 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn9 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn10 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn11 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn12 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn13 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn14 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn15 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn16 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn17 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn18 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn19 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn20 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn21 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn22 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn23 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn24 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn25 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn26 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn27 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn28 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn29 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn30 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn31 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn32 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn33 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn34 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn35 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn36 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn37 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn38 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn39 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn40 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn41 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn42 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn43 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn44 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn45 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn46 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn47 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn48 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn49 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn50 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn51 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn52 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn53 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn54 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn55 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn56 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn57 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn58 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn59 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn60 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn61 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn62 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn63 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn64 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn65 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn66 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn67 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn68 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn69 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn70 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn71 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn72 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn73 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn74 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn75 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn76 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn77 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn78 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn79 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn80 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn81 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn82 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn83 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn84 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn85 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn86 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn87 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn88 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn89 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn90 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn91 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn92 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn93 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn94 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn95 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn96 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+xoutn97 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+* PMOS, 98 fingers likewise, W/L 920 in all: Vdsat 0.08 to 0.14 V at Vdd - 0.15 V, and L = 1 keeps DIBL out of the class-AB loop
+xoutp0 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp1 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp2 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp3 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp4 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp5 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp6 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp7 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp8 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp9 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp10 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp11 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp12 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp13 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp14 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp15 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp16 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp17 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp18 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp19 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp20 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp21 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp22 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp23 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp24 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp25 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp26 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp27 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp28 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp29 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp30 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp31 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp32 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp33 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp34 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp35 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp36 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp37 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp38 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp39 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp40 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp41 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp42 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp43 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp44 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp45 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp46 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp47 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp48 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp49 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp50 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp51 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp52 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp53 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp54 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp55 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp56 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp57 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp58 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp59 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp60 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp61 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp62 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp63 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp64 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp65 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp66 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp67 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp68 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp69 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp70 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp71 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp72 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp73 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp74 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp75 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp76 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp77 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp78 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp79 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp80 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp81 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp82 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp83 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp84 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp85 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp86 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp87 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp88 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp89 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp90 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp91 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp92 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp93 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp94 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp95 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp96 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
+xoutp97 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
 
 * Miller compensation
-xzeron iout_p millern sky130_fd_pr__res_generic_po w=1 l=196.2  $ 9.45 kOhm, left-half-plane zero near 9 MHz
-xzerop gatep millerp sky130_fd_pr__res_generic_po w=1 l=52.3  $ 2.5 kOhm, small against the output PMOS gate of about 5 pF
-xmillern millern out sky130_fd_pr__cap_mim_m3_1 w=31.34 l=31.34  $ 2.0 pF, sized with xmillerp for the 21 uA tail's gm1
-xmillerp millerp out sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6  $ 2.4 pF
-
-* wire loads
-xwire_iout_p iout_p vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5  $ 27 fF: wire load estimate, the route from the core
-xwire_iout_n iout_n vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5  $ 27 fF: wire load estimate, the route from the core
-xwire_gatep gatep vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3  $ 40 fF: wire load estimate, the gate line along 23 output fingers
-xwire_millern millern vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5  $ 14 fF: wire load estimate
-xwire_millerp millerp vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5  $ 14 fF: wire load estimate
-xwire_out out vss sky130_fd_pr__cap_mim_m3_1 w=5.05 l=5.05  $ 54 fF: wire load estimate, wide metal past both output devices and capacitors
-xplates_out out vss sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1  $ 36 fF: metal3 plates of both Miller capacitors to substrate, area and fringe
+* the nulling resistors are drawn as straight segments in series
+xzeron1 iout_p zeron1 sky130_fd_pr__res_generic_po w=1 l=49.05  $ 9.45 kOhm in all, left-half-plane zero near 9 MHz
+xzeron2 zeron1 zeron2 sky130_fd_pr__res_generic_po w=1 l=49.05
+xzeron3 zeron2 zeron3 sky130_fd_pr__res_generic_po w=1 l=49.05
+xzeron4 zeron3 millern sky130_fd_pr__res_generic_po w=1 l=49.05
+xzerop1 gatep zerop1 sky130_fd_pr__res_generic_po w=1 l=26.15  $ 2.5 kOhm in both, small against the output PMOS gate of about 5 pF
+xzerop2 zerop1 millerp sky130_fd_pr__res_generic_po w=1 l=26.15
+* Miller capacitors in two units each, since the generator draws 30 um at most
+xmillern_0 millern out sky130_fd_pr__cap_mim_m3_1 w=22.115 l=22.115  $ 2.0 pF in both, sized with xmillerp for the 21 uA tail's gm1
+xmillern_1 millern out sky130_fd_pr__cap_mim_m3_1 w=22.115 l=22.115
+xmillerp_0 millerp out sky130_fd_pr__cap_mim_m3_1 w=24.42 l=24.42  $ 2.4 pF in both
+xmillerp_1 millerp out sky130_fd_pr__cap_mim_m3_1 w=24.42 l=24.42
 
 .ends linebuf_output

@@ -28,38 +28,40 @@ xc3 mid3 source sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * Four strings of four W = 2 L = 2 devices, about 4.2 uA. Every device has the shape of the input
 * stage's tail reference and the bias diode's length, so the ratio follows the bias diode over corners
 * as the single W = 2 L = 2 mirror did. The 64 um2 gave 0.74 % sigma of reference current in a 40-seed
-* tt_mm run with nbias held, where that single mirror gave 2.8 %.
-xmref1a pref nbias stack1_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ top of one string, a quarter of the reference
-xmref1b stack1_1 nbias stack1_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
-xmref1c stack1_2 nbias stack1_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
-xmref1d stack1_3 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
-xmref2a pref nbias stack2_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ top of one string, a quarter of the reference
-xmref2b stack2_1 nbias stack2_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
-xmref2c stack2_2 nbias stack2_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
-xmref2d stack2_3 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
-xmref3a pref nbias stack3_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ top of one string, a quarter of the reference
-xmref3b stack3_1 nbias stack3_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
-xmref3c stack3_2 nbias stack3_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
-xmref3d stack3_3 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
-xmref4a pref nbias stack4_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ top of one string, a quarter of the reference
-xmref4b stack4_1 nbias stack4_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
-xmref4c stack4_2 nbias stack4_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
-xmref4d stack4_3 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked for area at the reference current
+* tt_mm run with nbias held, where that single mirror gave 2.8 %. The devices are stacked for area
+* at this small current, and each string carries a quarter of it.
+xmref1a pref nbias stack1_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmref1b stack1_1 nbias stack1_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmref1c stack1_2 nbias stack1_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmref1d stack1_3 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmref2a pref nbias stack2_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmref2b stack2_1 nbias stack2_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmref2c stack2_2 nbias stack2_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmref2d stack2_3 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmref3a pref nbias stack3_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmref3b stack3_1 nbias stack3_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmref3c stack3_2 nbias stack3_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmref3d stack3_3 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmref4a pref nbias stack4_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmref4b stack4_1 nbias stack4_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmref4c stack4_2 nbias stack4_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmref4d stack4_3 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS diode, four fingers
-* The diode is kept shorter than xpset on purpose. That gives the unit current a slope of about
-* -0.05 %/C at tt (-40 to 85 C), the sign of the pair's gm, which keeps the trimmed offset's drift down.
-* Equal lengths gave +0.03 %/C.
-xpd1 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide, so the strings keep 0.41 V at ss, -40 C, 1.62 V
-xpd2 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide, so the strings keep 0.41 V at ss, -40 C, 1.62 V
-xpd3 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide, so the strings keep 0.41 V at ss, -40 C, 1.62 V
-xpd4 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide, so the strings keep 0.41 V at ss, -40 C, 1.62 V
+* Iu must fall with temperature as the pair's gm does, or the trim's correction grows when hot. Diode to
+* mirror length ratios gave Iu no steeper slope than -0.04 %/C in the buffer at tt (-40 to 85 C), and a
+* 4 mV pair offset drifted 8.9 uV/C after trim. xpset's fingers are kept 4.6 um wide on purpose,
+* because narrow fingers in this width bin made Iu fall fastest. Six such fingers under this diode
+* gave -0.17 %/C, and the same offset then drifted 3.7 uV/C. The diode is wide, so the strings keep
+* 0.44 V at ss, -40 C, 1.62 V.
+xpd1 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpd2 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpd3 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpd4 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* The width of xpset alone sets the unit current. W = 18.3 gives about 67 nA at tt (half the step
-* times gm1), which centres the step for the 21 uA tail. At W = 17.4 its 139 um2 held the mirror's
-* share to 0.95 % sigma (same 40-seed run).
-* Its drain area also carries the gate line's wire load, about 40 fF over the array.
-xpset ngate pref vdd vdd sky130_fd_pr__pfet_01v8 w=18.3 l=8 ad=35 as=5.31 pd=40 ps=37.18
+* The number of fingers of xpset sets the unit current, about 66 nA at tt (half the step times gm1),
+* which centres the step for the 21 uA tail. Wider fingers would leave the width bin.
+xpset ngate pref vdd vdd sky130_fd_pr__pfet_01v8 w=27.6 l=8 nf=6 ad=4.00 as=5.34 pd=29.34 ps=39.12
 
 * Unit reference diode, eight units
 xref1 ngate ngate vss linebuf_trim_unit
@@ -115,17 +117,17 @@ xu30 leg4 ngate vss linebuf_trim_unit
 * Steering switches
 * Width follows the bit's weight, so every unit sees the same drop of about 1 mV.
 * Unequal drops would shift the units' currents on their knee and bend the carry step.
-* The fold_a and fold_b drains carry about 15 fF of wire each, folded into ad.
-xa0 fold_a on0 leg0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=2.0 as=0.5 pd=5 ps=3
-xb0 fold_b off0 leg0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=2.0 as=0.5 pd=5 ps=3
-xa1 fold_a on1 leg1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=2.5 as=1.0 pd=6 ps=5
-xb1 fold_b off1 leg1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=2.5 as=1.0 pd=6 ps=5
-xa2 fold_a on2 leg2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=3.5 as=2.0 pd=10 ps=9
-xb2 fold_b off2 leg2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=3.5 as=2.0 pd=10 ps=9
-xa3 fold_a on3 leg3 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=5.5 as=4.0 pd=18 ps=17
-xb3 fold_b off3 leg3 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=5.5 as=4.0 pd=18 ps=17
-xa4 fold_a on4 leg4 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=9.5 as=8.0 pd=34 ps=33
-xb4 fold_b off4 leg4 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=9.5 as=8.0 pd=34 ps=33
+* The two switches of a bit share their source strip, so each has half of it.
+xa0 fold_a on0 leg0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xb0 fold_b off0 leg0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xa1 fold_a on1 leg1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xb1 fold_b off1 leg1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xa2 fold_a on2 leg2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xb2 fold_b off2 leg2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xa3 fold_a on3 leg3 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=1.16 pd=16.58 ps=8.29
+xb3 fold_b off3 leg3 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=1.16 pd=16.58 ps=8.29
+xa4 fold_a on4 leg4 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=2.32 pd=32.58 ps=16.29
+xb4 fold_b off4 leg4 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=2.32 pd=32.58 ps=16.29
 
 * Bit drivers, thick-oxide inverters on vdd
 * The switch gates couple the folding nodes' ripple back into these outputs, which lifted a 1.8 V driver
