@@ -354,3 +354,70 @@ Fix: a port's track with no stub in the pump cell keeps a stub at the cell's edg
 removes the old GDS first and fails when Magic writes none. The patched core then built, and the
 patched schematic and layout matched in LVS (``signoff run signoff/linebuf_core.toml --only lvs`` on a
 patched copy).
+
+Magic's thick-oxide marker disagreed between the input stage and its devices
+----------------------------------------------------------------------------
+Case: writing the core's GDS, Magic reported seven CIF errors in ``linebuf_input`` on layer HVI, "parent
+and child disagree on CIF", in 30 nm slivers along the folding sinks' tap bars. DRC passed. The first
+drawing of the trim DAC gave 75 such errors.
+
+Cause: the marker is grown and bridged from every thick-oxide layer. The tap bars were painted in the
+block's own cell and the devices were its generated children, so the marker of each level was grown
+apart, and the two did not agree where they met.
+
+Fix: the input stage and the trim DAC are drawn into a scratch cell and flattened into their own cell,
+so the marker is generated in one level. ``make layout`` now fails on any feedback entry of Magic, and the
+core and the macro build with none.
+
+Class-AB idle current with matched stack fingers
+------------------------------------------------
+Case: the translinear stacks' devices were drawn at a width of their own (3.07 um against output fingers
+of 10 um on the NMOS side, 56.4 um against 40 um on the PMOS side). Drawn among the output fingers at the
+same finger width (six stack fingers among 98 output fingers on either side, both ratios 16.33), the
+output stage's idle current fell from 218 to 205 uA at tt, 148 to 129 uA at slow and 280 to 272 uA at fast
+(schematic, output at mid-supply, scratch operating points).
+
+Cause: the narrow NMOS stack device had carried extra current through the narrow-width effect, by an
+amount that changed with the corner. With equal finger widths the finger ratio alone sets the current.
+
+Fix: none needed. The lower idle current costs no row: at slow the gain margin rose from 9.9 to 10.3 dB
+on the schematic, and the THD and main rows keep their margins (datasheet). The ratio now holds over
+gradients and corners as the review asked.
+
+Trim DAC legs loaded the folding nodes
+--------------------------------------
+Case: with the first drawing of the trim DAC, the phase margin at tt fell from 73.2 to 65.3 deg
+(``stability``, the trim DAC extracted, the rest on the schematic).
+
+Cause: the legs' own wiring, about 1.3 pF in all, hangs on ``fold_a`` and ``fold_b`` through the on
+switches, so it loads the folding nodes' pole.
+
+Fix: each leg has its own short metal3 trunk in every column of the array that it uses, away from the
+capacitors, which brought the legs down to about 0.35 pF and the folding nodes to 12 to 13 fF of wire
+each. The margin is now 71.5 deg at tt and 71.9 deg at slow with the trim DAC drawn.
+
+Post-trim drift grows with the offset corrected
+-----------------------------------------------
+Case: with the 27 C code held, a 4 mV pair offset planted at tt (no mismatch) drifted 8.9 uV/C from
+-40 C to 85 C after trim, and a mismatch sample with 2.21 mV untrimmed drifted 3.8 uV/C, against the
+specification's stretch row of 3 uV/C.
+
+Cause: the correction is a current over gm1, and the weak-inversion pair's gm1 falls about as 1/T, while
+the unit current fell only 0.04 %/C (tt, -40 to 85 C). The correction therefore grew with temperature.
+
+Attempts, each with the drift of a +4 and a -4 mV planted offset after trim (held operating points, tt):
+
+- Diode lengths of 2, 1, 8 and 16 um against the mirror's 8 um: the unit current's slope moved only
+  between -0.04 and +0.13 %/C, and the drift was 5.2 to 11.8 uV/C (the 1 um diode also ran out of trim
+  range).
+- Wider diode and mirror at the same lengths (32/4 against 36/8, 64/4 against 72/8): -0.04 %/C, 8.6 uV/C.
+- The mirror in narrow fingers of its width bin: eight fingers of 4.5 um gave -0.167 %/C and 3.6 and
+  3.0 uV/C. Wider fingers (eight of 9 um) gave only -0.067 %/C and 7.3 uV/C.
+- Short mirrors reached -0.14 to -0.26 %/C, but moved the unit current by 6 to 8 % between ss and ff and
+  left the mirror 1 to 2 um2 of gate, so they were dropped.
+
+Fix: the mirror ``xpset`` is six fingers of 4.6 um at L = 8 um under a diode of four 32/4 fingers. The
+unit current now falls 0.17 %/C, and the drift of the planted offsets is 1.91 and 1.33 uV/C at 2 mV and
+3.76 and 3.17 uV/C at 4 mV (``drift`` bench, tt). The drift of a 4 mV correction stays over the stretch
+row, because gm1 needs a unit current slope of about -0.25 %/C, which no mirror in one width bin gave
+here. The trim step stays 0.547 to 0.564 mV over the corners.
