@@ -86,7 +86,7 @@ minutes = 20
 name = "system_mm"
 command = "python3 benches/system.py"
 cell = ["linebuf"]
-minutes = 30
+minutes = 60
 
 [[bench]]
 name = "stability_mm"
