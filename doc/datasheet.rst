@@ -28,8 +28,8 @@ drain of a native 5 V NMOS source follower. The gate doubler runs from a rail Vr
 of the follower sets near Vdd plus its own gate-source voltage, and drives the follower's gate to Vg. The
 follower's gate-source voltage and the replica's then track over process and temperature, and the
 follower keeps about 0.2 V of drain-source voltage at every corner. Vddx is the follower's source. The
-pump, the clock driver and the input stage form the drawn core, and the output stage and the trim DAC
-are placed beside it from their schematics.
+pump, the clock driver and the input stage form the drawn core, which the drawn macro places over the
+drawn output stage and trim DAC.
 
 Pins
 ----
@@ -102,18 +102,18 @@ Characteristics
 ---------------
 
 Every figure in this section and the next comes from one run of ``.ci/run`` on a clean clone of
-commit f018f82, which ended SIGNOFF PASS for the buffer and for the drawn core. The corners are tt
-(1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low).
-In every bench the core is its capacitance-only extraction from the drawn layout, and the output stage
-and trim DAC are simulated from their schematics. The source column reads as follows:
+commit 77d1fb0, which ended SIGNOFF PASS for the buffer, the drawn core and the drawn macro. The corners
+are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C,
+low). Every bench simulates the capacitance-only extraction of the whole drawn macro, so no block is
+simulated from its schematic. The source column reads as follows:
 
-- extracted core: a transistor simulation of the whole buffer with the pump running;
+- extracted: a transistor simulation of the whole macro's extraction with the pump running;
 - clock stopped: the same circuit with the doublers' outputs Vx and Vg held at the levels of a pump
   transient of the same run, because ngspice has no periodic AC or noise analysis;
 - model: the Python error and noise model, whose inputs are block simulations of the same circuit at the
   same corner (below).
 
-Stretch rows and our own rows are printed by sign-off but gate nothing. Rows that judge eight fixed-seed
+Stretch rows are printed by sign-off but gate nothing, and our own rows gate as the specification's do. Rows that judge eight fixed-seed
 mismatch samples at tt give the worst sample.
 
 .. list-table::
@@ -128,142 +128,148 @@ mismatch samples at tt give the worst sample.
      - Source
    * - Deviation from a best-fit line, 0.15 V to Vdd - 0.15 V (``deviation``)
      - at most 80 uV
-     - 1.707
-     - 1.062
-     - 7.747
-     - extracted core
+     - 1.947
+     - 2.031
+     - 8.642
+     - extracted
    * - THD, 1 kHz, 1.2 Vpp (``thd``)
      - at most -78 dB
-     - -114
-     - -118
-     - -109.4
+     - -112.18
+     - -112.51
+     - -107.84
      - model
    * - Input noise, 20 Hz to 20 kHz (``noise``)
      - at most 8 uVrms
-     - 4.092
-     - 3.766
-     - 4.277
-     - extracted core, clock stopped, .noise estimate
+     - 4.09
+     - 3.7755
+     - 4.2684
+     - extracted, clock stopped, .noise estimate
    * - Offset after trim, magnitude (``offset_trimmed``)
      - at most 0.4 mV
-     - 0.2358 (worst)
+     - 0.2691 (worst)
      -
      -
-     - extracted core, 8 mismatch samples
+     - extracted, 8 mismatch samples
    * - Tail current change at Vdd - 0.15 V (``tail_current``)
      - at most 3 %
      - 0.0374
      - 0.632
      - 0.4342
-     - extracted core, clock stopped
+     - extracted, clock stopped
    * - Vddx ripple, peak to peak (``vddx_ripple``)
      - at most 5 mV
-     - 0.6459
-     - 0.7308
-     - 1.098
-     - extracted core
+     - 0.6434
+     - 0.719
+     - 1.0951
+     - extracted
    * - Phase margin (``phase_margin``)
      - at least 55 deg
-     - 74.46
-     - 76.5
-     - 68.62
-     - extracted core, clock stopped
+     - 71.1
+     - 70.6
+     - 66.98
+     - extracted, clock stopped
    * - Unity-gain bandwidth (``ugb``)
      - at least 5 MHz
-     - 7.099
-     - 8.733
-     - 6.09
-     - extracted core, clock stopped
+     - 6.61
+     - 7.923
+     - 5.697
+     - extracted, clock stopped
    * - Quiescent current, pump included (``iq``)
      - at most 0.6 mA
-     - 0.4303
+     - 0.41401
      -
      -
-     - extracted core
+     - extracted
    * - Trim step (``trim_step``)
      - at most 0.6 mV
-     - 0.5648
-     - 0.5691
-     - 0.558
-     - extracted core, clock stopped
+     - 0.5563
+     - 0.5606
+     - 0.5499
+     - extracted, clock stopped
    * - Trim range, smaller side (``trim_range``)
      - at least 8 mV
-     - 8.423
-     - 8.488
-     - 8.322
-     - extracted core, clock stopped
+     - 8.2978
+     - 8.3625
+     - 8.2024
+     - extracted, clock stopped
    * - Largest voltage on a 5 V device (``rating``)
      - at most 5.0 V
-     - 3.87
-     - 3.634
-     - 4.132
-     - extracted core
+     - 3.8695
+     - 3.6338
+     - 4.1321
+     - extracted
    * - Start-up, Vdd at 1.6 V to settled (``startup``)
      - at most 50 us
      - 4.285
-     - 5.205
+     - 5.21
      - 4.04
-     - extracted core
+     - extracted
    * - THD, 100 kHz, 1.2 Vpp, pump running (``main``)
      - at most -60 dB
-     - -71.83
-     - -71.97
-     - -69.63
-     - extracted core
+     - -70.92
+     - -70.82
+     - -68.81
+     - extracted
    * - Spur, model minus transient, magnitude (``spur_agreement``)
      - at most 3 dB
-     - 0.67
-     - 1.26
-     - 0.56
-     - model against the extracted core's transient
+     - 0.45
+     - 0.64
+     - 0.4
+     - model against the extracted transient
    * - Pump-clock spur at the output (``spur``), stretch
      - at most -80 dBV
-     - -94.35
-     - -96.3
-     - -93.36
-     - extracted core
+     - -94.18
+     - -95.61
+     - -93.57
+     - extracted
    * - Offset drift after trim, -40 to 85 C (``offset_drift``), stretch
      - at most 3 uV/C
-     - 2.32 (worst)
+     - 0.6828 (worst)
      -
      -
-     - extracted core, clock stopped, 8 mismatch samples
+     - extracted, clock stopped, 8 mismatch samples
    * - Offset before trim, magnitude (``offset_untrimmed``), stretch
      - none (mV)
-     - 0.472 to 1.32
+     - 0.11 to 1.66
      -
      -
-     - extracted core, 8 mismatch samples
+     - extracted, 8 mismatch samples
    * - SNR, 20 Hz to 20 kHz, 1.2 Vpp sine (``snr``), stretch
      - none (dB)
-     - 100.3
-     - 101
-     - 99.92
+     - 100.31
+     - 101.01
+     - 99.94
      - model, .noise estimate
    * - Vddx above Vdd (``vddx_headroom``), stretch
      - at least 1.3 V
      - 1.488
      - 1.346
-     - 1.629
-     - extracted core
+     - 1.6293
+     - extracted
    * - Largest voltage on a 1.8 V device (``stress_1v8``), own row
      - at most 1.98 V
-     - 1.725
-     - 1.571
-     - 1.89
-     - extracted core
+     - 1.7575
+     - 1.5889
+     - 1.9305
+     - extracted
    * - Deviation with 4 mV of pair offset trimmed out (``deviation_trimmed``), own row
      - at most 80 uV
-     - 23.31
-     - 20.27
-     - 24.34
-     - extracted core, clock stopped
+     - 23.209
+     - 19.953
+     - 24.322
+     - extracted, clock stopped
+   * - Lowest DC loop gain of the three input levels (``dc_loop_gain``), own row
+     - at least 70 dB
+     - 84.39
+     - 86.99
+     - 74.36
+     - extracted, clock stopped
 
-The gain margin of the loop is 12.3, 9.9 and 14.5 dB at tt, slow and fast, worst of the three input
-levels. The design target is 10 dB, and the 9.9 dB at slow with the input at 0.15 V is 0.1 dB short of
-it. The Vddx headroom meets the specification's 1.3 V everywhere but sits under the design's own 1.33 V
-target at the low-supply crossings of the drawn core (1.323 V at ff, 1.62 V, 85 C, from the Records
-outside CI).
+The gain margin of the loop is 12.5, 10.0 and 14.5 dB at tt, slow and fast, worst of the three input
+levels, and the design targets of 60 deg, 5.5 MHz and 10 dB hold at every input level of the three
+corners (lowest 66.98 deg, 5.697 MHz and 10.04 dB). The DC loop gain is lowest with the input at
+Vdd - 0.15 V, where the output devices near triode. Vddx sits 1.346 V above Vdd at slow, against the
+specification's 1.3 V and the design's own 1.33 V.
 
 The error and noise model
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -285,60 +291,59 @@ lines give the transistors' spur.
      - slow
      - fast
    * - THD, model (dB)
-     - -114.0
-     - -118.0
-     - -109.4
-   * - THD, 1 kHz transient with the clock stopped (dB)
-     - -112.4
      - -112.2
-     - -109.3
+     - -112.5
+     - -107.8
+   * - THD, 1 kHz transient with the clock stopped (dB)
+     - -111.2
+     - -110.9
+     - -107.8
    * - Share of static error that scales with loop gain
-     - 0.10
-     - 0.14
-     - 0.10
+     - 0.08
+     - 0.17
+     - 0.09
    * - Vddx ripple at 20 MHz (mV)
-     - 0.186
+     - 0.185
      - 0.153
      - 0.286
    * - Vddx-to-output gain at 20 MHz (dB)
      - -16.1
-     - -15.7
-     - -18.9
+     - -15.6
+     - -19.3
    * - Spur at 20 MHz, model (dBV)
      - -93.7
      - -95.0
-     - -92.8
+     - -93.2
    * - Spur at 20 MHz, transient (dBV)
-     - -94.4
-     - -96.3
-     - -93.4
+     - -94.2
+     - -95.6
+     - -93.6
    * - Output noise, 20 Hz to 20 kHz (uVrms)
      - 4.09
-     - 3.77
-     - 4.28
+     - 3.78
+     - 4.27
    * - Systematic offset, no mismatch (mV)
      - 0.254
-     - 0.241
-     - 0.154
+     - 0.269
+     - 0.138
 
 The 20 MHz line is the larger at every corner, because the two doublers ripple at twice the clock.
-The model's THD sits under the transient's by 1.6 dB at tt and 5.8 dB at slow. At slow the static curve's
-own distortion is only -129.4 dB. There the transient's second harmonic is within 2.1 dB and 1 degree
-of the static one scaled by the full loop-gain ratio, while its third is 19 dB under that, so a single
-share fits neither well. Both figures are more than 30 dB inside the specification's -78 dB. The noise is
-an estimate, because ngspice's devices are silent in transient and the pump's own noise is left out.
+The model's THD sits under the transient's by 1.0 dB at tt and 1.6 dB at slow, and within 0.1 dB at
+fast. Both figures are more than 29 dB inside the specification's -78 dB. The noise is an estimate,
+because ngspice's devices are silent in transient and the pump's own noise is left out.
 
 Offset and trim
 ---------------
 
 The production trim is a binary search of the 5-bit code on the offset measured at mid-supply input,
-starting from the untrimmed code 10000. One step moves the offset by about 0.56 mV, and the range is at
-least 8.3 mV either way (``trim_step`` and ``trim_range`` above). The table gives the eight fixed-seed
-mismatch samples at tt, 27 C, on the extracted core. The untrimmed and trimmed magnitudes come from
-whole-circuit transients with the pump running. The search itself decides on operating points with Vx
-and Vg held at the untrimmed transient's levels ("held"). The offsets at -40 C and 85 C keep the code
-found at 27 C and are operating points too, with Vx and Vg held at the trimmed transient's levels. The
-drift is the difference of those two over 125 C, and it leaves out the pump's own drift.
+starting from the untrimmed code 10000. One step moves the offset by about 0.55 mV, and the range is at
+least 8.1 mV either way (``trim_step`` and ``trim_range`` above). The table gives the eight fixed-seed
+mismatch samples at tt, 27 C, on the extracted macro. The search decides on operating points with Vx and
+Vg held at the levels of one pump transient ("held"), and its first decision, at the untrimmed code,
+gives the untrimmed magnitude. The trimmed magnitude comes from a whole-circuit transient with the pump
+running at the code found. The offsets at -40 C and 85 C keep the code found at 27 C and are operating
+points too, with Vx and Vg held at the trimmed transient's levels. The drift is the difference of those
+two over 125 C, and it leaves out the pump's own drift.
 
 .. list-table::
    :header-rows: 1
@@ -352,112 +357,127 @@ drift is the difference of those two over 125 C, and it leaves out the pump's ow
      - At 85 C, held (mV)
      - Drift (uV/C)
    * - 1
-     - 0.718
-     - 10001
-     - -0.148
-     - 0.148
-     - -0.202
-     - -0.151
-     - 0.40
+     - 0.110
+     - 10000
+     - -0.110
+     - 0.110
+     - -0.097
+     - -0.140
+     - 0.34
    * - 2
-     - 1.187
+     - 1.323
      - 01110
-     - +0.087
-     - 0.087
-     - +0.227
-     - -0.060
-     - 2.30
+     - +0.186
+     - 0.186
+     - +0.218
+     - +0.136
+     - 0.66
    * - 3
-     - 0.767
-     - 01111
-     - +0.203
-     - 0.203
-     - +0.259
-     - +0.142
-     - 0.93
-   * - 4
-     - 1.162
-     - 01110
-     - +0.042
-     - 0.042
-     - +0.144
-     - -0.045
-     - 1.51
-   * - 5
-     - 1.325
-     - 10010
-     - -0.176
-     - 0.176
-     - -0.328
-     - -0.087
-     - 1.93
-   * - 6
-     - 1.087
-     - 01110
-     - -0.030
-     - 0.030
-     - +0.067
-     - -0.100
-     - 1.34
-   * - 7
-     - 0.472
+     - 0.306
      - 10001
-     - +0.077
-     - 0.077
-     - -0.020
-     - +0.143
-     - 1.30
-   * - 8
-     - 0.910
+     - +0.241
+     - 0.241
+     - +0.202
+     - +0.288
+     - 0.68
+   * - 4
+     - 1.065
      - 01110
-     - -0.236
-     - 0.236
-     - -0.093
-     - -0.383
-     - 2.32
+     - -0.053
+     - 0.053
+     - -0.030
+     - -0.090
+     - 0.49
+   * - 5
+     - 0.269
+     - 10000
+     - -0.269
+     - 0.269
+     - -0.257
+     - -0.295
+     - 0.30
+   * - 6
+     - 0.651
+     - 01111
+     - +0.106
+     - 0.106
+     - +0.094
+     - +0.134
+     - 0.32
+   * - 7
+     - 0.675
+     - 10001
+     - -0.112
+     - 0.112
+     - -0.121
+     - -0.122
+     - 0.01
+   * - 8
+     - 1.657
+     - 01101
+     - +0.022
+     - 0.022
+     - +0.035
+     - +0.054
+     - 0.15
 
-Before trim the offset spreads from 0.47 to 1.32 mV over the samples. After trim the worst is 0.236 mV
-against the specification's 0.4 mV, and the worst drift is 2.32 uV/C against the stretch row's 3 uV/C.
+Before trim the offset spreads from 0.11 to 1.66 mV over the samples. After trim the worst is 0.269 mV
+against the specification's 0.4 mV (sample 5, whose untrimmed offset is already under half a step), and
+the worst drift is 0.68 uV/C against the stretch row's 3 uV/C. The drift of larger corrections, with
+pair offsets of 2 and 4 mV planted, is in the Records outside CI.
 
 Curves
 ------
 
-The curves are made by ``make plots`` from the bench folders of the same CI run of f018f82, with
+The curves are made by ``make plots`` from the bench folders of the same CI run of 77d1fb0, with
 ``doc/plots.py``, and copied here by ``make datasheet-plots``. They are generated files.
 
 .. figure:: deviation.png
 
    Deviation of the static transfer from its best-fit line at the three corners, from the model bench's
-   DC sweep with the clock stopped (extracted core). The ``deviation`` row comes from the transfer bench
+   DC sweep with the clock stopped (extracted macro). The ``deviation`` row comes from the transfer bench
    with the pump running.
 
 .. figure:: loop.png
 
    Loop gain and phase at tt with the input at 0.15 V, mid-supply and Vdd - 0.15 V, from the stability
-   bench (extracted core, clock stopped, 10 kOhm and 20 pF).
+   bench (extracted macro, clock stopped, 10 kOhm and 20 pF).
 
 .. figure:: noise.png
 
-   Input-referred noise density from .noise at the three corners, from the model bench (extracted core,
+   Input-referred noise density from .noise at the three corners, from the model bench (extracted macro,
    clock stopped). It is an estimate that leaves out the pump's own noise.
 
 .. figure:: vddx.png
 
-   Power-up at tt and the idle Vddx ripple, from the system bench (extracted core, pump running).
+   Power-up at tt and the idle Vddx ripple, from the system bench (extracted macro, pump running).
 
 .. figure:: spectrum.png
 
    Output spectrum at tt with the input at mid-supply and the pump running, over the last 5 us of the
-   model bench's whole-circuit transient (extracted core), with the 10 MHz and 20 MHz lines marked. The
+   model bench's whole-circuit transient (extracted macro), with the 10 MHz and 20 MHz lines marked. The
    plot resamples the record at 64 points a clock period and the bench at 24, and the marked levels
-   differ by up to 0.2 dB from the bench's figures (-100.7 and -94.4 dBV).
+   differ by up to 0.2 dB from the bench's figures (-101.1 and -94.2 dBV).
 
 Layout
 ------
 
+.. image:: linebuf.png
+
+The macro is 925.56 x 322.69 um (0.299 mm2). The drawn core sits at the top, and the output stage and
+the trim DAC stand under it, with a routing channel between. The supplies enter at the bottom left on two
+10 um metal3 straps, the trim bits and the output leave at the bottom edge on metal3, and the core's
+signal pins at the left edge on metal2. The README gives every pin's position, and ``make layout`` writes
+the LEF abstract beside the GDS. The macro's configuration checks DRC with KLayout's deck and Magic's full
+rules, LVS with netgen, the LEF against the layout, and the quiescent current on the extraction
+(0.414 mA at tt against 0.6 mA).
+
 .. image:: linebuf_core.png
 
 The drawn core (charge pump with its clock driver, and the input stage) is 895.6 x 176.4 um
-(0.158 mm2). Every device comes from the kit's Magic generators, and the pair is two rows of
-common-centroid fingers with dummies. The core's configuration checks DRC with KLayout's deck and
-Magic's full rules, LVS with netgen, and the Vddx ripple on the extraction.
+(0.158 mm2). The pair is two rows of common-centroid fingers with dummies. The core's own configuration
+checks DRC, LVS and the Vddx ripple on the core's extraction. The output stage (231.3 x 76.5 um) draws
+each class-AB stack device among the output fingers it copies, at the same finger width. The trim DAC
+(325.9 x 121.5 um) places its 31 unit sinks and 8 reference units point-symmetric in one array, so that
+every bit shares the array's centroid, with the inner-node capacitors over the units. Every device comes
+from the kit's Magic generators.

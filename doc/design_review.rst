@@ -3,12 +3,14 @@ Design review
 
 The plan was reviewed once before any circuit was drawn, by reading and by hand calculation from the
 kit's model cards. Nothing was simulated in the review. A second reading of the plan later added four
-cases (S1 to S4), and a review of the first landing, with all five blocks on the schematic, added six
-more (T1 to T6). The table keeps each failing case, its fix and the run that covers it. The last column
-gives what that run printed in the CI run of ``signoff run`` on commit f018f82, where every bench of the
-whole buffer simulates the extracted core with the output stage and trim DAC on the schematic, unless it
-names a block bench or the Records outside CI, which give each run's commit. A case whose run does not
-exist yet would be on the pending list, which is now empty.
+cases (S1 to S4), a review of the first landing, with all five blocks on the schematic, added six more
+(T1 to T6), and a review of the signed-off buffer with its core drawn added seven (U1 to U7). The table
+keeps each failing case, its fix and the run that covers it. For R1 to T6 the last column gives what that
+run printed in the CI run of ``signoff run`` on commit f018f82, where every bench of the whole buffer
+simulated the extracted core with the output stage and trim DAC on the schematic. For U1 to U7 it gives
+the CI run of commit 77d1fb0, where every bench simulates the extraction of the whole drawn macro. A row
+that names a block bench or the Records outside CI takes that run's figures and commit instead. A case
+whose run does not exist yet would be on the pending list, which now holds one crossing of U3.
 
 .. list-table::
    :header-rows: 1
@@ -159,3 +161,45 @@ exist yet would be on the pending list, which is now empty.
      - ``system`` became a command bench that reads the devices from the netlist it simulates and fails unless every model's gate width matches the schematic's; the held sources fail where the core has no net ``vx`` or ``vg``; the pump fault patches the pump's schematic and layout script alike; the tail finder reads flattened extraction names and keeps a subcircuit's first definition, as ngspice does.
      - ``system`` (``stress_devices``), unit tests, the planted fault, tail ammeter record
      - passes: 455 extracted devices judged; the planted fault fails ``main_typ`` on the extracted core; the tail finder finds five fingers in the extraction; fingers and ammeter agree within 2.5 ppm (records outside CI)
+   * - U1
+     - CI took 31 to 36 minutes against an aim of 30, and the planted pump fault's whole-circuit run at tt alone was 7.6 CPU minutes of it.
+     - moderate
+     - The pump fault is caught on ``tail_current``, whose bench holds the doublers' outputs at a short warm-started transient's levels: with the plates in phase Vx collapses to about 1.9 V, and the tail has no headroom at Vdd - 0.15 V. The trim bench takes the untrimmed offset from the search's own operating point at the untrimmed code instead of a whole-circuit transient of its own. The class-AB fault stays on ``thd``.
+     - the planted faults, CPU table in the README
+     - partly: in CI the pump fault fails ``tail_current`` at every corner (100, 100 and 99.97 % against 3 %; without the fault 0.04, 0.63 and 0.43 %), with its held levels at a Vx of 1.79 to 2.17 V, and its three tail runs cost about 2 CPU minutes each when run alone. CI as a whole took longer, 96 minutes, because the drawn macro's transients take two to three times as long as before (README, CPU time), so the aim of 30 minutes is missed
+   * - U2
+     - Drawn, the output stage loses its MIM wire-load stand-ins, and the loop targets of T1 (60 deg, 5.5 MHz, 10 dB at the three input levels) and the 1.33 V headroom target of T2 were already missed by a little on the extracted core (9.9 dB, 1.323 V).
+     - moderate
+     - The stand-ins are gone and every bench simulates the whole macro's extraction. The trim DAC's legs were rerouted after their first drawing cost 8 deg of phase margin (Design failures).
+     - ``stability``, ``system`` at the sign-off corners, crossing records
+     - held at the sign-off corners: worst phase margin 66.98 deg (fast, mid-supply), lowest UGB 5.697 MHz (fast, Vdd - 0.15 V), lowest gain margin 10.04 dB (slow, 0.15 V), Vddx - Vdd 1.488, 1.346 and 1.629 V at tt, slow and fast; at the crossings (``stability`` only, records outside CI) the specification's 55 deg and 5 MHz hold but the targets do not: 55.5 deg at ss, 1.62 V, -40 C with resistors and capacitors low, and 5.13 to 5.34 MHz at the hot low-supply crossings and at fs, 1.98 V, 85 C (Design failures, no attempt yet); headroom at the crossings was not run on the drawn macro
+   * - U3
+     - The DC loop gain falls from mid-supply to Vdd - 0.15 V (97 to 84 dB at tt, 90 to 74 dB at fast) as the output devices near triode, and further at a skewed process corner.
+     - moderate
+     - ``stability`` prints the lowest DC loop gain of the three levels, and an own row holds it at 70 dB or more. The crossings gain sf and fs, each at 1.62 V, -40 C and at 1.98 V, 85 C, and run the transfer bench beside the loop.
+     - ``stability`` (own row ``dc_loop_gain``), crossing records
+     - held at the sign-off corners, missed at one crossing: lowest DC loop gain 84.4, 87.0 and 74.4 dB at tt, slow and fast (at Vdd - 0.15 V), with the deviation row at 1.95, 2.03 and 8.64 uV; at the crossings 61.9 dB at fs, 1.98 V, 85 C misses the 70 dB row and stands in the pending list, and the other seven crossings give 73.2 dB or more; the transfer at the crossings was not run on the drawn macro
+   * - U4
+     - The class-AB idle current is set by the translinear stacks against the output fingers, and drawn apart they would move the idle current, the output pole and the THD.
+     - serious
+     - Six stack fingers stand among 98 output fingers in one row, at the same finger width and orientation, on the NMOS and the PMOS side (both ratios 16.33). The idle current fell by 6 % at tt and 13 % at slow, because the narrow stack device no longer adds narrow-width current (Design failures).
+     - ``system`` (``iq``), mismatch records
+     - passes: the quiescent current is 0.414 mA at tt against 0.430 mA with the output stage on the schematic, and the THD rows keep 29 dB of margin (model) and 8.8 dB (100 kHz tone). The idle current over the eight mismatch samples on the extracted macro (``make mismatch``) was not run in this landing, for CPU time
+   * - U5
+     - ``make sim`` on a fresh clone stopped at once, because nothing built the layout that it simulates.
+     - serious
+     - ``make sim`` and ``make signoff`` build the layout first, and the records build it in their copies.
+     - ``make sim`` on a fresh clone with an empty HOME
+     - passes: ``make sim`` on a fresh clone of 77d1fb0 with an empty HOME built the core and the macro and ended with main_typ met (-70.92 dB against -60 dB), exit status 0
+   * - U6
+     - Writing the core, Magic reported seven CIF errors (the thick-oxide marker of ``linebuf_input`` and its devices disagreeing), which DRC did not catch.
+     - moderate
+     - The input stage and the trim DAC are flattened into their own cells, so the marker is generated in one level, and ``make layout`` fails on any feedback entry of Magic.
+     - ``make layout`` in CI
+     - passes: ``make layout`` built the core and the macro with no feedback entry in CI, and the macro passes DRC in both decks
+   * - U7
+     - The post-trim drift grows with the offset corrected: a 2.21 mV sample drifted 3.8 uV/C against the 3 uV/C stretch row, because the correction is a current over gm1, which falls as 1/T.
+     - moderate
+     - The unit current's mirror is six narrow fingers, which gives it a slope of -0.17 %/C at tt against -0.04 %/C before (Design failures, with every attempt).
+     - ``trim`` (stretch row ``offset_drift``), ``make drift``
+     - improved: over the eight CI samples (untrimmed 0.11 to 1.66 mV) the worst drift is 0.68 uV/C, against 2.32 uV/C before; with planted pair offsets at tt, no mismatch, 1.91 and 1.33 uV/C at 2 mV and 3.76 and 3.17 uV/C at 4 mV, so a 4 mV correction still drifts past the 3 uV/C stretch row (``drift`` bench while designing, core extracted); over two mismatch samples of ``make drift`` on the drawn macro the drift is 0.6 to 1.1 uV/C for each mV corrected, and 3.4 to 4.3 uV/C for corrections of 3.8 to 5.6 mV (records outside CI; six samples not run)

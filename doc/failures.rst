@@ -421,3 +421,32 @@ unit current now falls 0.17 %/C, and the drift of the planted offsets is 1.91 an
 3.76 and 3.17 uV/C at 4 mV (``drift`` bench, tt). The drift of a 4 mV correction stays over the stretch
 row, because gm1 needs a unit current slope of about -0.25 %/C, which no mirror in one width bin gave
 here. The trim step stays 0.547 to 0.564 mV over the corners.
+
+System bench past its time-out on the extracted macro
+-----------------------------------------------------
+Case: the first CI run with the whole macro extracted (commit ea00c86) stopped the ``system`` bench at
+slow after its 30 minutes, so five rows had no figure at slow. At tt it had taken 29 minutes.
+
+Cause: the extracted macro holds 968 devices and 1144 capacitors, against about 660 devices with the
+output stage and trim DAC on the schematic, because every output finger, stack finger and dummy is its
+own device. Its whole-circuit transients take two to three times as long as before, and record runs
+started beside CI slowed them further.
+
+Fix: the whole-circuit benches (``system``, ``transfer``, ``model`` and the macro bench) have 40 to 60
+minutes, and CI runs alone. The CPU table in the README gives the cost.
+
+Loop at the crossings on the drawn macro
+----------------------------------------
+Case: the ``stability`` bench at the crossings on the extracted macro (Records outside CI) gave a DC loop
+gain of 61.9 dB at fs, 1.98 V, 85 C with the input at Vdd - 0.15 V, under our own row's 70 dB. It also
+gave a phase margin of 55.5 deg at ss, 1.62 V, -40 C with resistors and capacitors low, and a UGB of 5.13
+to 5.34 MHz at the hot crossings of low supply and at fs, 1.98 V, 85 C, against the design targets of
+60 deg and 5.5 MHz. The specification's own limits (55 deg, 5 MHz) hold there.
+
+Cause: not analysed yet. At fs and hot the slow NMOS and fast PMOS move the class-AB idle point, and the
+output devices near triode within 0.15 V of the rail take the loop gain down with them. The drawn
+output stage and trim DAC add wiring to the folding nodes and the Miller nodes that the schematic's
+estimates did not carry.
+
+Fix: none yet, and no attempt was made in this landing. The DC loop gain at fs, 1.98 V, 85 C stands in
+the pending list.

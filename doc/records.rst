@@ -5,9 +5,10 @@ These runs are too long or too many for CI, or they need corners that the sign-o
 not carry. Each runs in a copy of the committed project under ``build/records/``, made by the Makefile
 target that repeats it, with the benches, rows and crossing corners of the Makefile appended to the
 copy's configuration and the layout built. Every figure below names the commit of that copy. A run on
-the extracted core simulates the core's capacitance-only extraction with the output stage and trim DAC
-on the schematic, as CI does; a run on the schematic simulates every block from its schematic, with the
-estimated wire loads that the core carried before it was drawn.
+the drawn macro simulates the whole macro's capacitance-only extraction, as CI now does. A run on the
+extracted core, from before the macro was drawn, simulated the core's extraction with the output stage
+and trim DAC on the schematic. A run on the schematic simulates every block from its schematic, with the
+estimated wire loads that the blocks carried before they were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +21,96 @@ estimated wire loads that the core carried before it was drawn.
      - trim DAC, whole buffer and loop gain over the eight fixed-seed mismatch samples at tt
    * - ``make powerup``
      - power-up with the clock on time, 20 us late and stopped, and with the bias 10 us late
+   * - ``make drift``
+     - post-trim drift with planted pair offsets over the eight fixed-seed mismatch samples at tt
    * - ``make tail-ammeter``
      - the tail bench's finger sum against an ammeter in the tail
+
+The drawn macro
+---------------
+
+These runs simulate the extraction of the whole drawn macro, as CI does, in copies of commit 77d1fb0.
+They ran on 8 cores beside the last part of the CI run of that commit, so only the cheaper of them fit:
+the ``stability`` bench at the eight crossings (the four below and the skewed process corners sf and fs,
+each at 1.62 V, -40 C and at 1.98 V, 85 C), and the ``drift`` bench of ``make drift`` for two of its
+eight samples. Both ran by hand, with the commands of their Makefile targets, in copies made as those
+targets make them. The other benches of ``make crossings`` (``system`` and ``transfer`` among them, about 45
+CPU minutes a crossing on the extracted macro), ``make mismatch``, ``make powerup`` and
+``make tail-ammeter`` were not run on the drawn macro. Their last figures, below, are from the extracted
+core with the output stage and trim DAC on the schematic, or from the schematic, as each says.
+
+The loop at the crossings, worst of the three input levels (0.15 V, mid-supply and Vdd - 0.15 V), with
+the doublers' outputs held at a pump transient's levels:
+
+.. list-table::
+   :header-rows: 1
+
+Every crossing keeps the specification's rows of the loop (55 deg and 5 MHz), but the drawn macro misses
+design targets at several. The phase margin falls to 55.5 deg at ``cold_rc_low`` (ss, 1.62 V, -40 C,
+resistors and capacitors low), against 60.1 deg on the schematic before the blocks were drawn. The UGB
+falls to 5.13 to 5.34 MHz at the hot crossings of low supply and at ``fs_hot``, against the 5.5 MHz
+target. The DC loop gain with the input at Vdd - 0.15 V is 61.9 dB at ``fs_hot`` (fs, 1.98 V, 85 C),
+under our own 70 dB row, which CI judges at the three sign-off corners only. That case stands in the
+pending list. The skewed corners were not run before, so the figures have nothing to compare with.
+
+Post-trim drift from -40 C to 85 C, with the code found at 27 C held, for pair offsets of 2 and 4 mV of
+either sign planted on top of each mismatch sample (``make drift``, tt). The run was stopped after two
+of its eight samples to leave the machine to CI, so samples 3 to 8 were not run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Planted (mV)
+     - Corrected (mV)
+     - Code
+     - Drift (uV/C)
+   * - 1
+     - +2
+     - +1.627
+     - 01101
+     - -1.77
+   * - 1
+     - -2
+     - -2.188
+     - 10100
+     - +1.54
+   * - 1
+     - +4
+     - +3.818
+     - 01001
+     - -3.64
+   * - 1
+     - -4
+     - -4.380
+     - 11000
+     - +3.41
+   * - 2
+     - +2
+     - +3.352
+     - 01010
+     - -2.49
+   * - 2
+     - -2
+     - -0.550
+     - 10001
+     - +0.69
+   * - 2
+     - +4
+     - +5.550
+     - 00110
+     - -4.34
+   * - 2
+     - -4
+     - -2.766
+     - 10101
+     - +2.52
+
+The drift follows the offset that the trim corrects, at 0.6 to 1.1 uV/C for each mV. Corrections up to
+about 3 mV stay inside the 3 uV/C stretch row, and those of 3.8 to 5.6 mV reach 3.4 to 4.3 uV/C.
+Without mismatch at tt the same planted offsets gave 1.91 and 1.33 uV/C at 2 mV and 3.76 and 3.17 uV/C
+at 4 mV (the ``drift`` bench while designing, in a scratch configuration with the core extracted and the
+output stage and trim DAC on the schematic). Design failures gives the attempts at the unit current's slope.
 
 Crossings
 ---------
