@@ -45,6 +45,70 @@ the doublers' outputs held at a pump transient's levels:
 .. list-table::
    :header-rows: 1
 
+   * - Figure
+     - ``cold``
+     - ``hot_low``
+     - ``hot_low_rc_high``
+     - ``cold_rc_low``
+     - ``sf_cold``
+     - ``sf_hot``
+     - ``fs_cold``
+     - ``fs_hot``
+   * - Phase margin, worst level (deg)
+     - 63.3
+     - 72.8
+     - 79.7
+     - 55.5
+     - 63.9
+     - 71.6
+     - 66.4
+     - 73.8
+   * - UGB, lowest level (MHz)
+     - 8.06
+     - 5.34
+     - 5.13
+     - 8.30
+     - 8.39
+     - 5.63
+     - 7.93
+     - 5.24
+   * - Gain margin, worst level (dB)
+     - 11.5
+     - 13.9
+     - 12.4
+     - 12.6
+     - 11.4
+     - 12.9
+     - 10.9
+     - 13.7
+   * - DC loop gain, lowest level (dB)
+     - 87.1
+     - 73.8
+     - 73.2
+     - 87.2
+     - 91.5
+     - 81.8
+     - 85.3
+     - 61.9
+   * - DC loop gain at Vdd - 0.15 V (dB)
+     - 87.1
+     - 73.8
+     - 73.2
+     - 87.2
+     - 91.5
+     - 81.8
+     - 85.3
+     - 61.9
+   * - DC loop gain at 0.15 V (dB)
+     - 94.7
+     - 76.7
+     - 76.1
+     - 94.7
+     - 97.8
+     - 84.4
+     - 97.3
+     - 65.1
+
 Every crossing keeps the specification's rows of the loop (55 deg and 5 MHz), but the drawn macro misses
 design targets at several. The phase margin falls to 55.5 deg at ``cold_rc_low`` (ss, 1.62 V, -40 C,
 resistors and capacitors low), against 60.1 deg on the schematic before the blocks were drawn. The UGB
