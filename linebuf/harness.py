@@ -44,11 +44,6 @@ def cells(path=None):
     return Path(path or os.environ["SIGNOFF_NETLIST"]).read_text()
 
 
-# Where the doubler outputs live: in the core's own subcircuit when the core is a cell of the netlist
-# (the schematic, or the core extracted alone), and as the flattened core's nets in the extracted macro.
-CORE_NETS = (("linebuf_core", ""), ("linebuf", "xcore_"))
-
-
 def flat(netlist_text):
     """True when the macro is one extracted subcircuit, whose inner nets are named as x1_n."""
     match = re.search(r"(?ims)^\.subckt\s+linebuf\s.*?^\.ends", netlist_text)
@@ -67,14 +62,12 @@ def held(netlist_text, vx, vg, ripple=False):
     """Insert sources on the doubler outputs into the subcircuit that holds them. The nets vx and vg are
     labelled in the drawn core, so they keep their names in the extraction; a netlist without them raises,
     since a source on a new net would hold nothing. With `ripple`, the vx source carries a unit AC signal."""
-    for name, prefix in CORE_NETS:
-        if name == "linebuf" and not flat(netlist_text):
-            continue
-        match = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?^(?=\.ends)", netlist_text)
-        if match:
-            break
-    else:
-        raise ValueError("the netlist has no linebuf_core and no extracted linebuf")
+    # The doublers sit in the core's own subcircuit (the schematic, or the core extracted alone), or on
+    # the flattened core's nets in the extracted macro.
+    name, prefix = ("linebuf", "xcore_") if flat(netlist_text) else ("linebuf_core", "")
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?^(?=\.ends)", netlist_text)
+    if not match:
+        raise ValueError(f"the netlist has no {name}")
     body = re.sub(r"(?m)^\s*\*.*$", "", match[0]).lower()
     for net in ("vx", "vg"):
         if not re.search(rf"(?m)^[xmc]\S*\s(?:[^\n=]*\s)?{prefix}{net}(?=\s)", body):
@@ -201,7 +194,8 @@ def whole_circuit(deck, name):
     declared = re.findall(r"(?im)^\.param\s+(\w+)\s*=", body.read_text())
     parameters = [f".param {name}={os.environ[f'SIGNOFF_{name.upper()}']}" for name in declared if f"SIGNOFF_{name.upper()}" in os.environ]
     translated = folder() / f"{name}_body.spice"
-    translated.write_text(probes(body.read_text()).replace(".include ", f".include {body.parent}/"))
+    relative = re.sub(r"(?im)^(\.include\s+)(?![\"'/])", rf"\g<1>{body.parent}/", body.read_text())
+    translated.write_text(probes(relative))
     lines = [f'.include "{os.environ["SIGNOFF_NETLIST"]}"', f'.include "{translated}"', *parameters, *stress.control_block(devices)]
     return run(name, "\n".join(lines)), devices
 
