@@ -1,17 +1,17 @@
 CONFIG := signoff/linebuf.toml
 CORNER := tt
 
-.PHONY: test sim signoff layout layout-picture plots datasheet-plots
+.PHONY: test sim signoff layout netlist layout-picture plots datasheet-plots
 
 # unit tests of the product's measurements and trim search
 test:
 	python3 -m pytest -q tests
 
 # the whole buffer at one corner: power-up, pump start, idle and a 100 kHz tone
-sim: layout
+sim: layout netlist
 	signoff sim $(CONFIG) system --corner $(CORNER)
 
-signoff: layout
+signoff: layout netlist
 	signoff run $(CONFIG)
 
 # Drawn layouts: the core's script sources the scripts of its blocks, and the macro's script sources
@@ -33,6 +33,16 @@ build/layout/%.gds: layout/%.tcl
 
 build/layout/%.png: build/layout/%.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
+
+# The buffer's benches simulate the macro's extraction with its parallel fingers merged. signoff extract
+# exits 0 when it fails, so the old netlist goes first and a missing one fails.
+netlist: build/layout/linebuf_merged.spice
+
+build/layout/linebuf_merged.spice: build/layout/linebuf.gds linebuf/merge.py
+	rm -f build/extracted/linebuf.spice $@
+	signoff extract signoff/linebuf_macro.toml linebuf
+	test -s build/extracted/linebuf.spice
+	python3 -m linebuf.merge build/extracted/linebuf.spice $@
 
 # the committed pictures of the core and the macro
 layout-picture: build/layout/linebuf_core.png build/layout/linebuf.png
@@ -224,7 +234,7 @@ define records_copy
 	git archive HEAD | tar -xf - -C $(RECORDS)/$(1)
 	printf '%s\n' "$$RECORDS_BENCHES" >> $(RECORDS)/$(1)/$(CONFIG)
 	printf '%s\n' "$$CROSSING_CORNERS" >> $(RECORDS)/$(1)/$(CONFIG)
-	$(MAKE) -C $(RECORDS)/$(1) layout
+	$(MAKE) -C $(RECORDS)/$(1) layout netlist
 endef
 
 # clock on time, 20 us late and stopped, then the bias 10 us late

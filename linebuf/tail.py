@@ -26,6 +26,7 @@ class Device:
     name: str
     nets: list
     model: str
+    multiplier: int = 1
 
 
 def logical_lines(text):
@@ -70,7 +71,11 @@ def device(words):
     positional = [word for word in words[1:] if "=" not in word]
     if len(positional) < 2:
         raise TailError(f"instance {words[0]} has no model")
-    return Device(words[0], positional[:-1], positional[-1])
+    parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+    multiplier = parameters.get("m", "1")
+    if not multiplier.isdigit() or int(multiplier) < 1:
+        raise TailError(f"instance {words[0]} has the multiplier m={multiplier}")
+    return Device(words[0], positional[:-1], positional[-1], int(multiplier))
 
 
 def named(net, name):
@@ -97,7 +102,7 @@ def count_expected(schematic_text):
     subcircuits = parse(schematic_text)
     if "linebuf_input" not in subcircuits:
         raise TailError("schematic has no subckt linebuf_input")
-    count = len(fingers(subcircuits["linebuf_input"]))
+    count = sum(device.multiplier for device in fingers(subcircuits["linebuf_input"]))
     if count == 0:
         raise TailError("schematic of linebuf_input has no tail finger")
     return count
@@ -113,19 +118,22 @@ def tail_vectors(netlist_text, top_instance, expected, top="linebuf"):
     """Drain-current vectors of every tail finger below top_instance.
 
     top_instance is the bench's instance of subckt `top` (for example xdut).
+    A merged device with m = N counts as N fingers, and its vector reads the current of all N.
     Raises unless exactly `expected` fingers are found.
     """
     subcircuits = parse(netlist_text)
     if top not in subcircuits:
         raise TailError(f"netlist has no subckt {top}")
-    found = []
+    found, count = [], 0
 
     def walk(name, path, depth):
         if depth > len(subcircuits):
             raise TailError(f"subckt {name} instantiates itself")
         subcircuit = subcircuits[name]
+        nonlocal count
         if name in HOLDERS:
             found.extend(vector(path, device) for device in fingers(subcircuit))
+            count += sum(device.multiplier for device in fingers(subcircuit))
         for device in subcircuit.devices:
             if device.name.startswith("x") and device.model in subcircuits:
                 walk(device.model, f"{path}.{device.name}", depth + 1)
@@ -133,8 +141,8 @@ def tail_vectors(netlist_text, top_instance, expected, top="linebuf"):
     walk(top, top_instance.lower(), 0)
     if not found:
         raise TailError(f"no tail finger (drain {TAIL_NET}, source {SOURCE_NET}) below {top_instance}")
-    if len(found) != expected:
-        raise TailError(f"found {len(found)} tail fingers below {top_instance}, the schematic has {expected}")
+    if count != expected:
+        raise TailError(f"found {count} tail fingers below {top_instance}, the schematic has {expected}")
     return found
 
 

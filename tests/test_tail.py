@@ -82,3 +82,17 @@ def test_total_sums_magnitudes():
 def test_total_bad_currents_raise(currents):
     with pytest.raises(TailError):
         total(currents)
+
+
+def test_merged_fingers_count_by_multiplier():
+    vectors = tail_vectors(netlist("tail_extracted_merged.spice"), "xdut", 4)
+    assert vectors == [f"@m.xdut.xcore.{name}.{INNER}[id]" for name in ("x0", "x6")]
+    with pytest.raises(TailError, match="found 4 tail fingers"):
+        tail_vectors(netlist("tail_extracted_merged.spice"), "xdut", 5)
+
+
+@pytest.mark.parametrize("multiplier", ["0", "2.5", "{n}"])
+def test_unreadable_multiplier_raises(multiplier):
+    text = netlist("tail_extracted_merged.spice").replace("m=3", f"m={multiplier}")
+    with pytest.raises(TailError, match="multiplier"):
+        tail_vectors(text, "xdut", 4)
