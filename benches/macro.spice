@@ -4,6 +4,7 @@ Line buffer macro bench: the drawn macro alone, powered up, idle at mid-supply i
 .include ../cells/linebuf.spice
 
 .options reltol=1e-4
+.options klu
 
 * follower at the untrimmed code 10000
 xdut vdd 0 inp out out clk ibias vdd 0 0 0 0 vddx linebuf

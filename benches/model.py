@@ -89,7 +89,7 @@ wrdata noise.txt onoise_spectrum inoise_spectrum
 quit
 .endc"""
     line = "vinput input_source 0 dc {vdd/2} ac 1"
-    harness.run("noise", harness.held_body(levels, 16, analysis, input_line=line))
+    harness.run("noise", harness.held_body(levels, 16, analysis, input_line=line), klu=False)
     frequency, spectra = spectrum.read_wrdata(harness.folder() / "noise.txt", ["onoise", "inoise"])
     return frequency, spectra["onoise"]
 

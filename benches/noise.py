@@ -18,7 +18,7 @@ quit
 
 def main():
     levels = harness.held_levels(".noise, an estimate that leaves out the pump's own noise and ripple,")
-    text = harness.run("noise", harness.held_body(levels, 16, ANALYSIS, input_line="vinput input_source 0 dc {vdd/2} ac 1"))
+    text = harness.run("noise", harness.held_body(levels, 16, ANALYSIS, input_line="vinput input_source 0 dc {vdd/2} ac 1"), klu=False)
     total = harness.value(text, "inoise_total")
     if not total > 0:
         raise ValueError(f"input noise {total} is not positive; a device may give negative thermal noise")

@@ -5,6 +5,7 @@ Line buffer transfer bench: input staircase from 0.15 V to vdd - 0.15 V
 
 * Linearity near 80 uV needs Newton's tolerance near 10 uV and a tight voltage floor.
 .options reltol=1e-5 vntol=1e-9 abstol=1e-13
+.options klu
 
 xdut vdd 0 inp out out clk ibias vdd 0 0 0 0 vddx linebuf
 

@@ -17,10 +17,15 @@ def folder():
     return Path(os.environ["SIGNOFF_DIR"])
 
 
-def run(name, body):
-    """Run one deck in the bench's folder and return its output. Any ngspice error raises."""
+def run(name, body, klu=True):
+    """Run one deck in the bench's folder and return its output. Any ngspice error raises.
+    KLU solves the large extracted matrix faster than Sparse, but it breaks .noise, so noise runs
+    pass klu=False."""
     deck = folder() / f"{name}.sp"
-    deck.write_text(f"* {name}\n.include \"{os.environ['SIGNOFF_HEADER']}\"\n{body}\n.end\n")
+    if klu and re.search(r"(?im)^\s*\.?noise\b", body):
+        raise ValueError(f"{name} runs .noise, which needs klu=False")
+    solver = ".options klu\n" if klu else ""
+    deck.write_text(f"* {name}\n.include \"{os.environ['SIGNOFF_HEADER']}\"\n{solver}{body}\n.end\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder(), capture_output=True, text=True)
     (folder() / f"{name}.log").write_text(done.stdout + done.stderr)
     errors = [line for line in (done.stdout + done.stderr).split("\n") if re.match(r"\s*(Error|.*fatal)", line, re.I)]

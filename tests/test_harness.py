@@ -94,3 +94,11 @@ def test_pair_offset_on_an_extracted_core():
 def test_pair_offset_without_a_pair_fails():
     with pytest.raises(ValueError, match="no pair finger"):
         harness.with_pair_offset(SCHEMATIC.replace(" tail ", " other "), 0.004)
+
+
+@pytest.mark.parametrize("analysis", [".noise v(out) vinput dec 20 20 20k", "noise v(out) vinput dec 20 20 20k"])
+def test_noise_with_klu_fails(analysis, tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    with pytest.raises(ValueError, match="klu=False"):
+        harness.run("noise", f"{analysis}\n.control\nrun\n.endc")
