@@ -1,15 +1,4 @@
-"""Merge the parallel fingers of an extracted netlist into one multiplied device each.
-
-Magic keeps every finger as a device of its own, and device evaluation is most of a transient's time.
-A group of kit MOSFETs with the same model, gate, bulk, width, length and source-drain pair becomes one
-instance with m = N. The kit scales its mismatch terms with 1/sqrt(l w mult), so the merged instance
-also carries mult = N, and its single draw has the spread of N averaged fingers. Junction areas and
-perimeters are summed per net and divided by N, since m multiplies them again. Devices with all four
-terminals on one net (shorted dummies) are dropped. Capacitors, resistors and every other line are kept
-as they are.
-
-Run as: python3 -m linebuf.merge EXTRACTED MERGED
-"""
+"""Merge the parallel fingers of an extracted netlist into one multiplied device each."""
 
 import re
 import sys
@@ -86,7 +75,14 @@ def merged_line(name, nets, model, fixed, members):
 
 def merge(text):
     """The netlist with parallel fingers merged and shorted dummies dropped, and the counts of MOSFETs
-    before and after."""
+    before and after.
+
+    Kit MOSFETs with the same model, gate, bulk, source-drain pair and sizes become one instance with
+    m = N. The kit scales its mismatch with 1/sqrt(l w mult) and does not pass mult on as a multiplier,
+    so the instance carries mult = N too, and its one draw has the spread of N averaged fingers.
+    Junction areas and perimeters are summed per net and divided by N, since m multiplies them again.
+    Every other line is kept as it is.
+    """
     lines = logical_lines(text)
     groups, order, kept, before = {}, [], [], 0
     for line in lines:
