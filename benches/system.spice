@@ -8,21 +8,21 @@
 
 * follower at the untrimmed code 10000
 xdut vdd 0 inp out out clk ibias vdd 0 0 0 0 vddx linebuf
-vinput input_source 0 dc 0 sin({vdd/2} 0.6 100k 17u)
+vinput input_source 0 dc 0 sin({vdd/2} 0.6 100k 15u)
 rinput input_source inp 600
 
-.tran 5n 47u 0 2n
+.tran 5n 35u 0 2n
 .save v(out) v(inp) v(vddx) v(vdd) i(vsupply) v(xdut.xcore.vx) v(xdut.xcore.vg) v(xdut.xcore.vr)
 
-* idle window, 50 whole clock periods
-.meas tran idle_supply_a avg i(vsupply) from=12u to=17u
-.meas tran idle_vddx avg v(vddx) from=12u to=17u
-.meas tran idle_vx avg v(xdut.xcore.vx) from=12u to=17u
-.meas tran idle_vg avg v(xdut.xcore.vg) from=12u to=17u
-.meas tran idle_vr avg v(xdut.xcore.vr) from=12u to=17u
-.meas tran idle_ripple pp v(vddx) from=12u to=17u
-.meas tran idle_out avg v(out) from=12u to=17u
-.meas tran idle_inp avg v(inp) from=12u to=17u
+* idle window, 30 whole clock periods
+.meas tran idle_supply_a avg i(vsupply) from=12u to=15u
+.meas tran idle_vddx avg v(vddx) from=12u to=15u
+.meas tran idle_vx avg v(xdut.xcore.vx) from=12u to=15u
+.meas tran idle_vg avg v(xdut.xcore.vg) from=12u to=15u
+.meas tran idle_vr avg v(xdut.xcore.vr) from=12u to=15u
+.meas tran idle_ripple pp v(vddx) from=12u to=15u
+.meas tran idle_out avg v(out) from=12u to=15u
+.meas tran idle_inp avg v(inp) from=12u to=15u
 
 .control
 run

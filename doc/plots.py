@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from linebuf import loop, spectrum  # noqa: E402
+from linebuf import loop, spectrum, system_post  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 LEVELS = {"low": "0.15 V", "mid": "mid-supply", "high": "Vdd - 0.15 V"}
@@ -66,14 +66,14 @@ def noise(spec, out):
 def vddx(spec, out):
     times, waves = spectrum.read_wrdata(spec / "system" / "tt" / "system.dat", ["out", "inp", "vddx", "vdd"])
     figure, (start_axes, ripple_axes) = plt.subplots(1, 2, figsize=(8, 3.6))
-    start = times <= 17e-6
+    start = times <= system_post.IDLE[1]
     start_axes.plot(times[start] * 1e6, waves["vddx"][start], label="Vddx")
     start_axes.plot(times[start] * 1e6, waves["vdd"][start], label="Vdd")
     start_axes.set_xlabel("time (us)")
     start_axes.set_ylabel("V")
     start_axes.set_title("Power-up at tt (system bench)")
     start_axes.legend()
-    idle = (times >= 12e-6) & (times <= 13e-6)
+    idle = (times >= system_post.IDLE[0]) & (times <= system_post.IDLE[0] + 1e-6)
     ripple_axes.plot(times[idle] * 1e6, (waves["vddx"][idle] - waves["vddx"][idle].mean()) * 1e3)
     ripple_axes.set_xlabel("time (us)")
     ripple_axes.set_ylabel("Vddx - mean (mV)")
@@ -85,8 +85,8 @@ def vddx(spec, out):
 
 def output_spectrum(spec, out):
     times, waves = spectrum.read_wrdata(spec / "model" / "tt" / "pump_waves.txt", ["out", "vddx"])
-    window = times >= times[-1] - 5e-6
-    periods = 50
+    window = times >= times[-1] - 3e-6
+    periods = 30
     uniform = spectrum.resample(times[window], waves["out"][window], 10e6, periods, 64, 8)
     peaks = spectrum.hann_amplitudes(uniform)
     frequency = np.arange(peaks.size) * 10e6 / periods

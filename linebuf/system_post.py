@@ -9,7 +9,7 @@ from linebuf import spectrum
 from linebuf.harness import value as measure
 
 TONE_HZ = 100e3
-IDLE = (12e-6, 17e-6)
+IDLE = (12e-6, 15e-6)
 
 
 def settle_time(times, values, final, band, start, end):
@@ -55,5 +55,5 @@ def report(folder, log_text):
     print(f"spur_dbv = {spur:.2f}")
     print(f"spur_mhz = {frequency / 1e6:.1f}")
 
-    # tone
-    print(f"thd_db = {spectrum.thd_db(times, out, TONE_HZ, 2):.2f}")
+    # tone, its last period after one period of settling
+    print(f"thd_db = {spectrum.thd_db(times, out, TONE_HZ, 1):.2f}")
