@@ -10,7 +10,7 @@ from linebuf import harness, loop, model, spectrum  # noqa: E402
 
 SWEEP_STEPS = 64
 TONE_PERIODS = 3
-SPUR_WINDOW_S = 5e-6
+SPUR_WINDOW_S = 3e-6
 CLOCK_HZ = 10e6
 RIPPLE_HZ = (10e6, 20e6)
 

@@ -8,9 +8,11 @@ from pathlib import Path
 from linebuf import netlist, stress, tail
 
 ROOT = Path(__file__).resolve().parent.parent
-# The warm start puts the pump within a few tens of mV of its levels. On the extracted core at tt and
-# fast, 10 us gave the same levels and offset as 15 us to within 3 uV, in two thirds of the time.
-PUMP_TRANSIENT_US = 10
+# The warm start puts the pump within a few tens of mV of its levels. On the merged macro at tt, slow
+# and fast, the levels averaged over 4 to 6 us agree with those over 13 to 16 us to 0.5 mV, and the
+# offset to 0.2 uV.
+PUMP_TRANSIENT_US = 6
+LEVEL_WINDOW_US = 2
 
 
 def folder():
@@ -86,7 +88,7 @@ def trim_sources(code):
 
 
 def pump_transient(code=16, reltol="1e-5", waves=None):
-    """The whole circuit, warm-started, at mid-supply input: vx, vg and the offset, averaged over the last 30 clock periods.
+    """The whole circuit, warm-started, at mid-supply input: vx, vg and the offset, averaged over the last 20 clock periods.
     `waves` names a file in the bench's folder for the output and Vddx of the whole run."""
     stop = PUMP_TRANSIENT_US
     record = "" if waves is None else f"""
@@ -106,11 +108,11 @@ rinput input_source inp 600
 {trim_sources(code)}
 .tran 10n {stop}u 0 2n
 .save v(out) v(inp) v(vddx) v(xdut.xcore.vx) v(xdut.xcore.vg)
-.meas tran level_vx avg v(xdut.xcore.vx) from={stop - 3}u to={stop}u
-.meas tran level_vg avg v(xdut.xcore.vg) from={stop - 3}u to={stop}u
-.meas tran level_vddx avg v(vddx) from={stop - 3}u to={stop}u
-.meas tran level_out avg v(out) from={stop - 3}u to={stop}u
-.meas tran level_inp avg v(inp) from={stop - 3}u to={stop}u
+.meas tran level_vx avg v(xdut.xcore.vx) from={stop - LEVEL_WINDOW_US}u to={stop}u
+.meas tran level_vg avg v(xdut.xcore.vg) from={stop - LEVEL_WINDOW_US}u to={stop}u
+.meas tran level_vddx avg v(vddx) from={stop - LEVEL_WINDOW_US}u to={stop}u
+.meas tran level_out avg v(out) from={stop - LEVEL_WINDOW_US}u to={stop}u
+.meas tran level_inp avg v(inp) from={stop - LEVEL_WINDOW_US}u to={stop}u
 {record}
 """
     text = run(f"pump_code{code}", probes(body))
