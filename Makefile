@@ -153,6 +153,38 @@ unit = "V"
 samples = 8
 about = "Vddx above Vdd, fixed-seed mismatch"
 
+[[bench]]
+name = "merged_pair"
+deck = "benches/merged_pair.spice"
+minutes = 5
+
+[[spec]]
+name = "merged_pair_separate"
+figure = "merged_pair.separate_mismatch_pct"
+unit = "%"
+samples = 40
+statistic = "sigma"
+stretch = true
+about = "Current mismatch of the pair's two sides, twenty fingers each, one sigma"
+
+[[spec]]
+name = "merged_pair_merged"
+figure = "merged_pair.merged_mismatch_pct"
+unit = "%"
+samples = 40
+statistic = "sigma"
+stretch = true
+about = "Current mismatch of the pair's two sides, each one device with m = 20 and mult = 20, one sigma"
+
+[[spec]]
+name = "merged_pair_unscaled"
+figure = "merged_pair.unscaled_mismatch_pct"
+unit = "%"
+samples = 40
+statistic = "sigma"
+stretch = true
+about = "Current mismatch of the pair's two sides, each one device with m = 20 alone, one sigma"
+
 [[spec]]
 name = "phase_margin_mismatch"
 figure = "stability_mm.phase_margin_deg_mid"
@@ -224,7 +256,7 @@ export CROSSING_CORNERS
 
 CROSSINGS := cold,hot_low,hot_low_rc_high,cold_rc_low,sf_cold,sf_hot,fs_cold,fs_hot
 
-.PHONY: powerup mismatch crossings tail-ammeter drift
+.PHONY: powerup mismatch crossings tail-ammeter drift merged-pair
 
 # Each record runs in its own copy of the last commit, with the entries above appended and the layouts
 # built, so that records can run side by side.
@@ -262,6 +294,13 @@ crossings:
 	$(call records_copy,crossings)
 	cd $(RECORDS)/crossings && signoff sim $(CONFIG) pump input_op output_op trimdac stability tail system transfer \
 		--corner $(CROSSINGS) -j $(JOBS) --out build/crossings
+
+# the input pair's mismatch drawn as fingers, merged as the simulated netlist merges them, and merged
+# without the kit's mult, over forty fixed-seed samples
+merged-pair:
+	$(call records_copy,merged_pair)
+	cd $(RECORDS)/merged_pair && signoff sim $(CONFIG) merged_pair --corner tt --samples 40 -j $(JOBS) \
+		--out build/merged_pair
 
 # the tail bench's finger sum against an ammeter in the tail, on the schematic
 tail-ammeter:
