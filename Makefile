@@ -162,7 +162,7 @@ minutes = 5
 name = "merged_pair_separate"
 figure = "merged_pair.separate_mismatch_pct"
 unit = "%"
-samples = 40
+samples = 100
 statistic = "sigma"
 stretch = true
 about = "Current mismatch of the pair's two sides, twenty fingers each, one sigma"
@@ -171,7 +171,7 @@ about = "Current mismatch of the pair's two sides, twenty fingers each, one sigm
 name = "merged_pair_merged"
 figure = "merged_pair.merged_mismatch_pct"
 unit = "%"
-samples = 40
+samples = 100
 statistic = "sigma"
 stretch = true
 about = "Current mismatch of the pair's two sides, each one device with m = 20 and mult = 20, one sigma"
@@ -180,7 +180,7 @@ about = "Current mismatch of the pair's two sides, each one device with m = 20 a
 name = "merged_pair_unscaled"
 figure = "merged_pair.unscaled_mismatch_pct"
 unit = "%"
-samples = 40
+samples = 100
 statistic = "sigma"
 stretch = true
 about = "Current mismatch of the pair's two sides, each one device with m = 20 alone, one sigma"
@@ -296,10 +296,10 @@ crossings:
 		--corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 
 # the input pair's mismatch drawn as fingers, merged as the simulated netlist merges them, and merged
-# without the kit's mult, over forty fixed-seed samples
+# without the kit's mult, over a hundred fixed-seed samples
 merged-pair:
 	$(call records_copy,merged_pair)
-	cd $(RECORDS)/merged_pair && signoff sim $(CONFIG) merged_pair --corner tt --samples 40 -j $(JOBS) \
+	cd $(RECORDS)/merged_pair && signoff sim $(CONFIG) merged_pair --corner tt --samples 100 -j $(JOBS) \
 		--out build/merged_pair
 
 # the tail bench's finger sum against an ammeter in the tail, on the schematic

@@ -3,7 +3,7 @@ Merged fingers: mismatch of the input pair drawn finger by finger, merged with m
 * Both sides of the pair at the same source, gate and drain voltages, about 10 uA a side at tt. The
 * kit draws every mismatch term once for each instance, so only the sides' current ratio is read.
 vsource source 0 dc {vdd+1.3}
-vgate gate 0 dc {vdd+1.3-0.93}
+vgate gate 0 dc {vdd+1.3-0.92}
 vdrain drain 0 dc 0.4
 
 * separate fingers, side a
