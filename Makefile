@@ -154,6 +154,12 @@ samples = 8
 about = "Vddx above Vdd, fixed-seed mismatch"
 
 [[bench]]
+name = "profile"
+command = "python3 benches/profile.py"
+cell = ["linebuf"]
+minutes = 20
+
+[[bench]]
 name = "merged_pair"
 deck = "benches/merged_pair.spice"
 minutes = 5
@@ -256,7 +262,7 @@ export CROSSING_CORNERS
 
 CROSSINGS := cold,hot_low,hot_low_rc_high,cold_rc_low,sf_cold,sf_hot,fs_cold,fs_hot
 
-.PHONY: powerup mismatch crossings tail-ammeter drift merged-pair
+.PHONY: powerup mismatch crossings tail-ammeter drift merged-pair profile
 
 # Each record runs in its own copy of the last commit, with the entries above appended and the layouts
 # built, so that records can run side by side.
@@ -301,6 +307,12 @@ merged-pair:
 	$(call records_copy,merged_pair)
 	cd $(RECORDS)/merged_pair && signoff sim $(CONFIG) merged_pair --corner tt --samples 100 -j $(JOBS) \
 		--out build/merged_pair
+
+# solver times of an 8 us power-up at tt on Magic's extraction and on the merged netlist, with and
+# without KLU
+profile:
+	$(call records_copy,profile)
+	cd $(RECORDS)/profile && signoff sim $(CONFIG) profile --corner tt --out build/profile
 
 # the tail bench's finger sum against an ammeter in the tail, on the schematic
 tail-ammeter:
