@@ -11,7 +11,9 @@ def main():
     top_text = (harness.ROOT / "cells/linebuf.spice").read_text()
     expected = tail.count_expected((harness.ROOT / "cells/linebuf_input.spice").read_text())
     vectors = tail.tail_vectors(harness.cells() + "\n" + top_text, "xdut", expected)
-    print(f"tail_fingers = {len(vectors)}")
+    # tail_vectors raises unless the devices found hold exactly the schematic's fingers
+    print(f"tail_fingers = {expected}")
+    print(f"tail_devices = {len(vectors)}")
 
     levels = harness.held_levels("operating points")
     inputs = (harness.vdd() / 2, harness.vdd() - 0.15)
