@@ -1,4 +1,4 @@
-* Line buffer bench environment, supply up and pump nodes preset, for runs that do not measure start-up
+* Line buffer bench environment, supply up and the clock starting at 0.5 us, for runs that do not measure start-up
 
 vsupply vdd 0 dc {vdd}
 vmid mid 0 dc {vdd/2}
@@ -9,6 +9,3 @@ rbias_source vdd ibias 10meg
 cbias_source vdd ibias 1p
 rload out mid 10k
 cload out 0 20p
-
-* Starting near the pump's idle levels saves about 10 us of simulated start-up.
-.ic v(xdut.xcore.vx)={2*vdd-0.11} v(xdut.xcore.vr)={vdd+0.2} v(xdut.xcore.vg)={2*vdd+0.18} v(vddx)={2*vdd-0.35}

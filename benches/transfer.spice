@@ -1,6 +1,7 @@
 Line buffer transfer bench: input staircase from 0.15 V to vdd - 0.15 V
 
 .include environment_warm.spice
+.include warm_start.spice
 .include ../cells/linebuf.spice
 
 * Linearity near 80 uV needs Newton's tolerance near 10 uV and a tight voltage floor.

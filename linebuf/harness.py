@@ -101,6 +101,7 @@ quit
 .include "{os.environ['SIGNOFF_NETLIST']}"
 .include "{ROOT}/cells/linebuf.spice"
 {(ROOT / "benches/environment_warm.spice").read_text()}
+{(ROOT / "benches/warm_start.spice").read_text()}
 .options reltol={reltol} vntol=1e-9
 xdut vdd 0 inp out out clk ibias trim4 trim3 trim2 trim1 trim0 vddx linebuf
 vinput input_source 0 dc {{vdd/2}}
