@@ -275,13 +275,15 @@ define records_copy
 	$(MAKE) -C $(RECORDS)/$(1) layout netlist
 endef
 
-# clock on time, 20 us late and stopped, then the bias 10 us late
+# clock on time, 20 us late and stopped, then the bias 10 us late, then the two end codes
 powerup:
 	$(call records_copy,powerup)
 	cd $(RECORDS)/powerup && signoff sim $(CONFIG) powerup --corner $(RECORDS_CORNERS) \
 		--at clock_delay=2.5e-6,22.5e-6,1 -j $(JOBS) --out build/powerup_clock
 	cd $(RECORDS)/powerup && signoff sim $(CONFIG) powerup --corner $(RECORDS_CORNERS) \
 		--at bias_delay=10e-6 -j $(JOBS) --out build/powerup_bias
+	cd $(RECORDS)/powerup && signoff sim $(CONFIG) powerup --corner $(RECORDS_CORNERS) \
+		--at code=0,31 -j $(JOBS) --out build/powerup_code
 
 # trim step and range, quiescent current, Vddx headroom and the mid-supply phase margin over the eight
 # fixed-seed mismatch samples of the sign-off rows

@@ -1,4 +1,4 @@
-"""Power-up of the whole buffer with a late clock, a stopped clock or a late bias, with device stress."""
+"""Power-up of the whole buffer with a late clock, a stopped clock, a late bias or a trimmed code, with device stress."""
 
 import sys
 from pathlib import Path

@@ -1,4 +1,4 @@
-* Line buffer power-up bench: late clock, stopped clock and late bias
+* Line buffer power-up bench: late clock, stopped clock, late bias and trimmed codes
 
 .include ../cells/linebuf.spice
 
@@ -10,6 +10,9 @@
 .param clock_delay=2.5e-6
 .param bias_delay=0
 .param stop_time=80e-6
+
+* trim code, 16 for the untrimmed 10000
+.param code=16
 
 * supply ramp and mid-supply reference
 vsupply vdd 0 pwl(0 0 2u {vdd})
@@ -26,8 +29,13 @@ cbias_source vdd ibias 1p
 rload out mid 10k
 cload out 0 20p
 
-* follower at the untrimmed code 10000, input at mid-supply
-xdut vdd 0 inp out out clk ibias vdd 0 0 0 0 vddx linebuf
+* follower at the trim code, input at mid-supply
+xdut vdd 0 inp out out clk ibias trim4 trim3 trim2 trim1 trim0 vddx linebuf
+vtrim4 trim4 0 dc {vdd*(floor(code/16)-2*floor(code/32))}
+vtrim3 trim3 0 dc {vdd*(floor(code/8)-2*floor(code/16))}
+vtrim2 trim2 0 dc {vdd*(floor(code/4)-2*floor(code/8))}
+vtrim1 trim1 0 dc {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim0 trim0 0 dc {vdd*(code-2*floor(code/2))}
 vinput input_source 0 dc {vdd/2}
 rinput input_source inp 600
 
