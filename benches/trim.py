@@ -24,7 +24,8 @@ def main():
     print(f"trim_code = {result.code}")
     print(f"search_offset_mv = {result.offset * 1e3:.4f}")
 
-    trimmed = harness.pump_transient(result.code)
+    # The averaged offset agreed with a reltol of 1e-5 to the printed 0.1 uV on two samples at tt.
+    trimmed = harness.pump_transient(result.code, reltol="1e-4")
     print(f"offset_trimmed_mv = {abs(trimmed['offset']) * 1e3:.4f}")
 
     # Drift with the 27 C code held; vx and vg stay at the 27 C levels, so the pump's own drift is left out.
