@@ -23,8 +23,10 @@ xfloatp iout_p classp gatep gatep sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 
 * NMOS translinear stack
 xstacknsrc classn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 10 uA, twice the reference
 xstackn2 classn classn stackn vss sky130_fd_pr__nfet_01v8_lvt w=29 l=2 ad=8.41 as=8.41 pd=58.58 ps=58.58  $ the floating NMOS's idle density at 10 uA
-* Six fingers of the output NMOS's shape, drawn among its 98, so that the idle current follows the
-* finger ratio of 49 to 3: about 205 uA at tt and 129 uA at slow, for 10 uA here.
+* Six narrow fingers between the two halves of the output NMOS, 3.06 um against its 50. The stack
+* is kept narrower than the output fingers on purpose: the narrow fingers need more gate voltage at
+* cold, so the idle current rises there (about 150 uA at slow against 129 uA with matched fingers)
+* while tt moves little, and the output pole keeps up with the cold corners' higher gm1.
 xstackn1_0 stackn stackn vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
 xstackn1_1 stackn stackn vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
 xstackn1_2 stackn stackn vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
@@ -44,105 +46,15 @@ xstackp2 classp classp stackp stackp sky130_fd_pr__pfet_01v8_lvt w=77.4 l=2 ad=2
 xstackpsnk classp nbias18 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 10 uA, twice the reference
 
 * output devices
-* NMOS, 98 fingers in two-finger units that share a drain, W = 50 in all, about 205 uA at idle (tt) for the output pole at cold
-xoutn0 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn1 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn2 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn3 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn4 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn5 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn6 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn7 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn8 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn9 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn10 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn11 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn12 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn13 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn14 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn15 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn16 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn17 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn18 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn19 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn20 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn21 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn22 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn23 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn24 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn25 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn26 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn27 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn28 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn29 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn30 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn31 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn32 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn33 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn34 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn35 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn36 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn37 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn38 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn39 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn40 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn41 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn42 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn43 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn44 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn45 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn46 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn47 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn48 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn49 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn50 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn51 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn52 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn53 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn54 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn55 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn56 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn57 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn58 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn59 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn60 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn61 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn62 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn63 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn64 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn65 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn66 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn67 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn68 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn69 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn70 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn71 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn72 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn73 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn74 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn75 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn76 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn77 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn78 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn79 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn80 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn81 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn82 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn83 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn84 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn85 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn86 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn87 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn88 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn89 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn90 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn91 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn92 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn93 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn94 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn95 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn96 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
-xoutn97 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
+* NMOS, eight fingers of W = 6.25 in two-finger units that share a drain, W = 50 in all, about 213 uA at idle (tt)
+xoutn0 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=6.25 l=0.5 ad=0.9063 as=0.9063 pd=6.54 ps=6.54
+xoutn1 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=6.25 l=0.5 ad=0.9063 as=0.9063 pd=6.54 ps=6.54
+xoutn2 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=6.25 l=0.5 ad=0.9063 as=0.9063 pd=6.54 ps=6.54
+xoutn3 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=6.25 l=0.5 ad=0.9063 as=0.9063 pd=6.54 ps=6.54
+xoutn4 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=6.25 l=0.5 ad=0.9063 as=0.9063 pd=6.54 ps=6.54
+xoutn5 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=6.25 l=0.5 ad=0.9063 as=0.9063 pd=6.54 ps=6.54
+xoutn6 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=6.25 l=0.5 ad=0.9063 as=0.9063 pd=6.54 ps=6.54
+xoutn7 out iout_p vss vss sky130_fd_pr__nfet_01v8 w=6.25 l=0.5 ad=0.9063 as=0.9063 pd=6.54 ps=6.54
 * PMOS, 98 fingers likewise, W/L 920 in all: Vdsat 0.08 to 0.14 V at Vdd - 0.15 V, and L = 1 keeps DIBL out of the class-AB loop
 xoutp0 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
 xoutp1 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.3616 pd=9.68 ps=9.68
@@ -245,16 +157,19 @@ xoutp97 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.39 l=1 ad=1.3616 as=1.
 
 * Miller compensation
 * the nulling resistors are drawn as straight segments in series
-xzeron1 iout_p zeron1 sky130_fd_pr__res_generic_po w=1 l=49.05  $ 9.45 kOhm in all, left-half-plane zero near 9 MHz
-xzeron2 zeron1 zeron2 sky130_fd_pr__res_generic_po w=1 l=49.05
-xzeron3 zeron2 zeron3 sky130_fd_pr__res_generic_po w=1 l=49.05
-xzeron4 zeron3 millern sky130_fd_pr__res_generic_po w=1 l=49.05
+xzeron1 iout_p zeron1 sky130_fd_pr__res_generic_po w=1 l=37.43  $ 10.8 kOhm in all, left-half-plane zero near 9 MHz
+xzeron2 zeron1 zeron2 sky130_fd_pr__res_generic_po w=1 l=37.43
+xzeron3 zeron2 zeron3 sky130_fd_pr__res_generic_po w=1 l=37.43
+xzeron4 zeron3 zeron4 sky130_fd_pr__res_generic_po w=1 l=37.43
+xzeron5 zeron4 zeron5 sky130_fd_pr__res_generic_po w=1 l=37.43
+xzeron6 zeron5 millern sky130_fd_pr__res_generic_po w=1 l=37.43
 xzerop1 gatep zerop1 sky130_fd_pr__res_generic_po w=1 l=26.15  $ 2.5 kOhm in both, small against the output PMOS gate of about 5 pF
 xzerop2 zerop1 millerp sky130_fd_pr__res_generic_po w=1 l=26.15
 * Miller capacitors in two units each, since the generator draws 30 um at most
-xmillern_0 millern out sky130_fd_pr__cap_mim_m3_1 w=22.115 l=22.115  $ 2.0 pF in both, sized with xmillerp for the 21 uA tail's gm1
-xmillern_1 millern out sky130_fd_pr__cap_mim_m3_1 w=22.115 l=22.115
-xmillerp_0 millerp out sky130_fd_pr__cap_mim_m3_1 w=24.42 l=24.42  $ 2.4 pF in both
-xmillerp_1 millerp out sky130_fd_pr__cap_mim_m3_1 w=24.42 l=24.42
+* The drawn plates add about 0.1 pF each against out, which these sizes allow for.
+xmillern_0 millern out sky130_fd_pr__cap_mim_m3_1 w=20.56 l=20.56  $ 1.73 pF in both, sized with xmillerp for the 21 uA tail's gm1
+xmillern_1 millern out sky130_fd_pr__cap_mim_m3_1 w=20.56 l=20.56
+xmillerp_0 millerp out sky130_fd_pr__cap_mim_m3_1 w=23.565 l=23.565  $ 2.24 pF in both
+xmillerp_1 millerp out sky130_fd_pr__cap_mim_m3_1 w=23.565 l=23.565
 
 .ends linebuf_output

@@ -246,10 +246,10 @@ set pfetlvt sky130_fd_pr__pfet_01v8_lvt
 set left 2.5
 
 # Output rows
-# One diffusion a row, of two-finger units that share a drain, between dummy fingers. The class-AB
-# stack's three units (s) stand among the output device's 49 (o) in the same orientation and at
-# the same finger width, so the idle current follows the finger ratio of 49 to 3. The stack's
-# centroid is a sixth of a unit from the row's centre.
+# Two-finger units that share a drain, between dummy fingers. On the PMOS row, one diffusion, the
+# class-AB stack's three units (s) stand among the output device's 49 (o) in the same orientation
+# and at the same finger width, so the idle current follows the finger ratio of 49 to 3. The stack's
+# centroid is a sixth of a unit from the row's centre. The NMOS row is centred on the same x.
 
 set units {
     o o o o o o o o o s o o o o o o o o o o o o o o o s o o o o o o o o o o o o o o o o s o o o o o o o o o
@@ -257,12 +257,26 @@ set units {
 set row_nf [expr {2 * [llength $units] + 2}]
 set row_x [expr {$left + 0.5 + [span 1 $row_nf] / 2.0}]
 
-# NMOS: drains and sources to lines below, gates to lines above, dummy gates into the tap bar
-set n_y 7.8
+# NMOS: the output's two halves of two units either side of the stack's three, each piece between
+# dummies. The output fingers are 6.25 wide against the stack's 0.51, so they reach down across
+# the out and vss lines, and the stack reaches them on stubs. Gates go to lines above, dummy gates
+# into the tap bar.
+set n_top 8.055
 set n_bar 10.8
 set n_rows [dict create out {2.5 2.4} vss {5.0 1.6} stackn {6.4 0.4} gate_iout_p {9.2 0.4} gate_stackn {10.0 0.4}]
-lassign [row_nets $units {o out s stackn} vss {o iout_p s stackn}] strips gates
-fingers xoutn $nfet 0.51 0.5 $row_x $n_y $strips $gates $n_rows $n_bar
+set n_out_w 6.25
+set n_stack_w 0.51
+set n_out_nf 6
+set n_stack_nf 8
+set n_gap 1.0
+set n_span [expr {2 * [span 0.5 $n_out_nf] + [span 0.5 $n_stack_nf] + 2 * $n_gap}]
+set x [expr {$row_x - $n_span / 2.0}]
+foreach {name kind w nf} [list xoutn_a o $n_out_w $n_out_nf xstackn s $n_stack_w $n_stack_nf xoutn_b o $n_out_w $n_out_nf] {
+    set xc [expr {$x + [span 0.5 $nf] / 2.0}]
+    lassign [row_nets [lrepeat [expr {($nf - 2) / 2}] $kind] {o out s stackn} vss {o iout_p s stackn}] strips gates
+    fingers $name $nfet $w 0.5 $xc [expr {$n_top - $w / 2.0}] $strips $gates $n_rows $n_bar
+    set x [expr {$x + [span 0.5 $nf] + $n_gap}]
+}
 
 # PMOS: every line but the gates' across the row
 set p_y 18.5
@@ -388,7 +402,7 @@ foreach {net width} $bus {
 }
 
 # Nulling resistors
-# Right of the bus, xzerop in two segments and xzeron in four. The gatep and iout_p ends join
+# Right of the bus, xzerop in two segments and xzeron in six. The gatep and iout_p ends join
 # their lines to the bus, and the Miller ends rise to metal4 over the out trunk.
 
 set res_top 56.7
@@ -396,7 +410,7 @@ set y_gatep 57.6
 set y_iout_p 59.6
 set y_riser 57.6
 lassign [resistor xzerop 26.15 2 [expr {$x + 2.0}] $res_top] zerop_gatep zerop_miller
-lassign [resistor xzeron 49.05 4 [expr {$zerop_miller + 2.21}] $res_top] zeron_iout_p zeron_miller
+lassign [resistor xzeron 37.43 6 [expr {$zerop_miller + 2.21}] $res_top] zeron_iout_p zeron_miller
 res_end $zerop_gatep $res_top $y_gatep
 on_line gatep $y_gatep $zerop_gatep
 res_end $zeron_iout_p $res_top $y_iout_p
@@ -420,8 +434,8 @@ set cap_bottom 3.5
 set x [expr {$out_x1 + $out_width + 1.0}]
 set cap_top 0
 foreach {name size riser_x route} [list \
-        xmillern 22.115 $zeron_miller [expr {$y_riser + 1.0}] \
-        xmillerp 24.42 $zerop_miller [expr {$y_riser + 3.8}]] {
+        xmillern 20.56 $zeron_miller [expr {$y_riser + 1.0}] \
+        xmillerp 23.565 $zerop_miller [expr {$y_riser + 3.8}]] {
     set half [expr {$size / 2.0}]
     set xc [expr {$x + $half + 0.93}]
     set plate_x1 [expr {$xc - $half - 0.535}]
