@@ -32,8 +32,8 @@ xtailref4d tstack4_3 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 
 * to ripple the tail, which raised the tone's second harmonic to -63 dB at fast.
 xtaildio tref ptail vddx vddx sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 ad=18 as=18 pd=61.2 ps=61.2  $ reference finger, matched to the tail
 * pair replica: four times the pair's density, 40 to 60 mV more Vsg
-xtailrep0 ptail inp tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xtailrep1 ptail inp tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
+xtailrep0 ptail inp tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xtailrep1 ptail inp tref vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
 
 * tail: five fingers of the reference, 21 uA
 xtail0 tail ptail vddx vddx sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 ad=18 as=18 pd=61.2 ps=61.2
@@ -42,47 +42,49 @@ xtail2 tail ptail vddx vddx sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 ad=18 as=18 pd
 xtail3 tail ptail vddx vddx sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 ad=18 as=18 pd=61.2 ps=61.2
 xtail4 tail ptail vddx vddx sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 ad=18 as=18 pd=61.2 ps=61.2
 
-* input pair: W/L 1000 a side over twenty fingers, 1000 um2, weak inversion
-xpaira0 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpaira1 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpaira2 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpaira3 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpaira4 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpaira5 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpaira6 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpaira7 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpaira8 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpaira9 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpaira10 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpaira11 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpaira12 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpaira13 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpaira14 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpaira15 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpaira16 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpaira17 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpaira18 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpaira19 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpairb0 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpairb1 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpairb2 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpairb3 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpairb4 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpairb5 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpairb6 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpairb7 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpairb8 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpairb9 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpairb10 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpairb11 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpairb12 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpairb13 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpairb14 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpairb15 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpairb16 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpairb17 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpairb18 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xpairb19 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
+* input pair: W/L 2000 a side over twenty fingers, 500 um2, weak inversion. L = 0.5 halves the gate
+* charge that the tail and folding nodes carry at the loop's crossover, for about 3 degrees at the
+* cold crossings, at the cost of 1.4 times the flicker noise and pair offset of L = 1.
+xpaira0 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpaira1 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpaira2 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpaira3 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpaira4 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpaira5 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpaira6 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpaira7 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpaira8 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpaira9 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpaira10 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpaira11 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpaira12 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpaira13 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpaira14 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpaira15 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpaira16 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpaira17 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpaira18 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpaira19 fold_a inp tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpairb0 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpairb1 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpairb2 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpairb3 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpairb4 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpairb5 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpairb6 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpairb7 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpairb8 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpairb9 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpairb10 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpairb11 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpairb12 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpairb13 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpairb14 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpairb15 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpairb16 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpairb17 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpairb18 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xpairb19 fold_b inn tail vddx sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
 
 * sink and cascode references
 xfoldref pref nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.6 l=4 ad=2.16 as=2.16 pd=8.4 ps=8.4  $ 4.5 uA, long against the drain swing between corners

@@ -138,7 +138,7 @@ set pfetlvt sky130_fd_pr__pfet_01v8_lvt
 # a dummy, so the replica sees the pair's surroundings. Dummies close every piece of diffusion.
 
 set pair_w 50
-set pair_l 1
+set pair_l 0.5
 set pattern {A B B A B A A B B A}
 set half_units [expr {[llength $pattern] / 2}]
 set half_nf [expr {2 * $half_units}]
