@@ -25,7 +25,7 @@ xstacknsrc classn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=
 xstackn2 classn classn stackn vss sky130_fd_pr__nfet_01v8_lvt w=29 l=2 ad=8.41 as=8.41 pd=58.58 ps=58.58  $ the floating NMOS's idle density at 10 uA
 * Six narrow fingers between the two halves of the output NMOS, 3.06 um against its 50. The stack
 * is kept narrower than the output fingers on purpose: the narrow fingers need more gate voltage at
-* cold, so the idle current rises there (about 150 uA at slow against 129 uA with matched fingers)
+* cold, so the idle current rises there (about 150 uA at slow against 122 uA with matched fingers)
 * while tt moves little, and the output pole keeps up with the cold corners' higher gm1.
 xstackn1_0 stackn stackn vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
 xstackn1_1 stackn stackn vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.0740 as=0.0740 pd=0.80 ps=0.80
