@@ -450,3 +450,315 @@ estimates did not carry.
 
 Fix: none yet, and no attempt was made in this landing. The DC loop gain at fs, 1.98 V, 85 C stands in
 the pending list.
+
+Loop margins on the drawn macro: the cause
+------------------------------------------
+Case: as in the entry "Loop at the crossings on the drawn macro", the extraction of the drawn macro at
+commit 958cc18 missed 60 deg at ``cold_rc_low`` and 5.5 MHz at ``hot_low``, ``hot_low_rc_high`` and
+``fs_hot``, each worst with the input at Vdd - 0.15 V.
+
+Here and in the entries below, "edited netlist" marks a hand run of the ``stability`` bench's AC
+analysis (loop broken at the three input levels, doubler outputs held at the bench's own levels) on a
+copy of the macro's merged extraction of 958cc18, with capacitors removed or device sizes changed in
+the copy. On the unedited copy these runs give the bench's figures to the printed digit.
+
+Cause: the drawing took about 2 deg and 0.37 MHz, and the matched stack fingers that came with it cost
+about 3 deg more at the cold crossings.
+
+The drawn wiring on the suspect nets, from the C lines of the macro's extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+     - Largest parts (fF)
+   * - ``fold_a``, ``fold_b``
+     - 243, 252
+     - tail 68, inp or inn 55, vss 41 to 44, each other 28
+   * - ``iout_p``, ``iout_n``
+     - 131, 123
+     - vss 55 (``iout_p``), vdd 24 and pcasc 23 (``iout_n``)
+   * - ``gatep``
+     - 298
+     - vdd 117, out 60, vss 35
+   * - ``millern``, ``millerp``
+     - 109, 124
+     - out 103 and 115
+   * - ``out``
+     - 524
+     - vss 122, the Miller nodes 218, vdd 106, gatep 60
+   * - the trim DAC's five legs
+     - 348
+     - vss and each other
+
+The same capacitors taken out of the netlist (edited netlist):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitance removed
+     - Phase margin, ``cold_rc_low`` (deg)
+     - UGB, ``hot_low_rc_high`` (MHz)
+   * - none
+     - 55.55
+     - 5.134
+   * - the output stage's wiring
+     - 54.96
+     - 5.445
+   * - the Miller plates against out alone
+     - 53.00
+     - 5.297
+   * - the trim DAC's wiring
+     - 56.91
+     - 5.197
+   * - the folding nodes' wiring
+     - 58.92
+     - 5.240
+   * - all wiring in the macro
+     - 60.14
+     - 5.624
+
+The core extracted with the output stage and trim DAC on their schematics gives 57.50 deg and 5.499 MHz
+there, so drawing those two blocks cost 2.0 deg, mostly through the legs and the folding nodes, and
+0.37 MHz, mostly through the Miller plates' 0.1 pF each against out. No layout reaches both targets,
+since even a macro with no wiring at all misses 60 deg.
+
+The rest lies in the output stage's schematic. The whole schematic of 958cc18 gives 56.79 deg at
+``cold_rc_low``, while the output stage of commit ada359b (five 10 um output NMOS fingers against one
+3.07 um stack device) gives 60.17 deg on the same core. With the stack fingers matched to the output
+fingers (Class-AB idle current with matched stack fingers) the idle current at the cold corners fell
+to 122 to 124 uA, against 138 to 140 uA with the old shapes in the macro (edited netlist, 59.47 deg).
+The cold corners are where gm1, and with it the UGB (7.9 to 8.4 MHz at the worst level), is highest
+while the idle current, and with it the output pole, is lowest. Output devices 1.5 times as large at
+the same density, with 1.5 times the idle current, gave 64.0 deg at ``cold_rc_low`` (edited
+netlist).
+
+The hot crossings' UGB is low because gm1 of the weak-inversion pair falls as 1/T, and at Vdd - 0.15 V
+the output PMOS sits near triode (gm/gds of 5 at fs, 85 C), which takes 1.7 dB off the mid-band loop
+gain against mid-supply at ``hot_low_rc_high``.
+
+Fix: the entries below.
+
+Loop margins from layout and compensation alone
+-----------------------------------------------
+Case: with the folding nodes' wiring cut to 60 % and the trim legs' to 50 % (most of the folding
+nodes' wiring runs along the pair's own strips, so a re-route would save less), a search over both Miller capacitors and both nulling resistors gave
+at best 58.1 deg, 5.30 MHz and 9.0 dB as the worst figures over tt, slow, fast and the eight crossings
+(edited netlist).
+
+Cause: each of the three targets traded against the others at about that level. Less wiring on the
+folding nodes raised the phase margin at the cold crossings but lowered the gain margin at slow.
+
+Fix: none. The circuit had to change.
+
+Loop margins from more cascode current
+--------------------------------------
+Case: folding sinks of six fingers a side (27 uA, 16.5 uA in each cascode), with the floating pair
+about twice as wide and the stack currents 5 % lower so that the idle current stayed, and the
+compensation searched again, gave 58.64 deg, 5.46 MHz and 10.08 dB (edited netlist), and 60.15 deg,
+5.49 MHz and 10.04 dB with the wiring cuts of the entry above. The DC loop gain fell to 63.9 dB at fast
+and 52.6 dB at fs, 1.98 V, 85 C.
+
+Cause: the folding pole rises with the cascode current, but the impedance of the gain node falls with
+it, and at fast the ``dc_loop_gain`` row fails.
+
+Fix: none. The cascodes keep 8 uA.
+
+Loop margins from more idle current
+-----------------------------------
+Case: the class-AB stack currents raised by 10 to 19 %, with the compensation searched again, the
+folding nodes' wiring cut to 85 % and the legs' wiring left out, gave at best 59.8 deg, 5.47 MHz and
+9.6 dB for 80 uA more supply current at tt (edited netlist, supply current of the held operating
+point).
+
+Cause: a higher stack current raises the idle current by about the same factor at every corner, so
+most of the extra current goes where the margins are already wide (tt and the hot corners).
+
+Fix: none. The fix below raises the idle current mostly at the cold corners.
+
+Loop margins at every corner and crossing on the drawn macro
+------------------------------------------------------------
+Case: the loop targets (60 deg, 5.5 MHz and 10 dB at 0.15 V, mid-supply and Vdd - 0.15 V) must hold
+at tt, slow, fast and the eight crossings on the drawn macro.
+
+Cause: as found above, the output pole at the cold corners, and the drawn plates and wiring.
+
+Fix: three changes, in commits 96016b9 and 2fea895.
+
+- The output NMOS is eight fingers of 6.25 um (50 um as before) in two halves, with the stack's six
+  0.51 um fingers between them. This gives up on purpose the matched finger width of the entry
+  "Class-AB idle current with matched stack fingers". At cold the kit's models give the narrow stack
+  fingers relatively more gate voltage for their current than the wide output fingers, so the idle
+  current rose from 122 to 150 uA at slow and from 124 to 152 uA at ``cold_rc_low``, while tt went
+  from 201 to 213 uA and fast stayed at 268 to 271 uA (held operating points on the extracted macro).
+  The stack still stands between the output's halves, so a gradient moves both alike.
+- The input pair and the tail's pair replica are L = 0.5 at the same width. Half the gate area on the
+  tail and folding nodes gave 2.4 deg more at ``cold_rc_low`` and 1.1 dB more gain margin at slow
+  (edited netlist). The trim step is now 0.543 to 0.554 mV and the input noise at tt 4.24 uVrms,
+  against 0.550 to 0.561 mV and 4.09 uVrms in the CI run of 77d1fb0.
+- The Miller capacitors are 1.73 and 2.24 pF (from 2.0 and 2.4 pF), to which the drawn plates add
+  about 0.1 pF each against out, and the NMOS nulling resistor is 10.8 kOhm (from 9.45), drawn as six
+  segments.
+
+The fix costs supply current. With the output NMOS at 44 um (eight 5.5 um fingers) and the rest of
+the fix, the supply current stays within 2 uA of its old value, but ``cold_rc_low`` gives 58.5 deg
+(edited netlist), so we kept 50 um: the ``system`` bench at tt gives 0.4275 mA, against 0.414 mA in
+the CI run of 77d1fb0.
+
+The ``stability`` bench on the extracted macro, worst of the three input levels, before (958cc18) and
+after (2fea895), with the crossings appended to a scratch copy of the configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin (deg)
+     - UGB (MHz)
+     - Gain margin (dB)
+     - DC loop gain at Vdd - 0.15 V (dB)
+     - Lowest DC loop gain (dB)
+   * - tt
+     - 71.10 / 73.49
+     - 6.610 / 7.203
+     - 12.47 / 12.95
+     - 84.39 / 82.96
+     - 84.39 / 82.96
+   * - slow
+     - 70.60 / 75.61
+     - 7.923 / 8.848
+     - 10.04 / 10.78
+     - 86.99 / 86.32
+     - 86.99 / 86.32
+   * - fast
+     - 66.98 / 68.37
+     - 5.697 / 6.226
+     - 14.52 / 15.06
+     - 74.36 / 73.54
+     - 74.36 / 73.54
+   * - ``cold``
+     - 63.26 / 68.47
+     - 8.058 / 8.895
+     - 11.49 / 12.27
+     - 87.06 / 86.42
+     - 87.06 / 86.42
+   * - ``hot_low``
+     - 72.80 / 73.89
+     - 5.342 / 5.847
+     - 13.87 / 14.37
+     - 73.77 / 72.40
+     - 73.77 / 72.40
+   * - ``hot_low_rc_high``
+     - 79.69 / 80.91
+     - 5.134 / 5.658
+     - 12.40 / 12.81
+     - 73.20 / 71.00
+     - 73.20 / 71.00
+   * - ``cold_rc_low``
+     - 55.55 / 60.87
+     - 8.304 / 9.090
+     - 12.56 / 13.50
+     - 87.18 / 86.58
+     - 87.18 / 86.58
+   * - ``sf_cold``
+     - 63.85 / 63.74
+     - 8.387 / 8.910
+     - 11.45 / 11.44
+     - 91.54 / 90.58
+     - 91.54 / 90.58
+   * - ``sf_hot``
+     - 71.63 / 72.19
+     - 5.627 / 6.193
+     - 12.91 / 13.25
+     - 81.83 / 78.97
+     - 81.83 / 78.97
+   * - ``fs_cold``
+     - 66.40 / 72.12
+     - 7.934 / 8.686
+     - 10.95 / 12.21
+     - 85.26 / 84.02
+     - 85.26 / 84.02
+   * - ``fs_hot``
+     - 73.78 / 77.67
+     - 5.244 / 5.594
+     - 13.72 / 15.08
+     - 61.91 / 62.56
+     - 61.91 / 61.67
+
+Every target now holds at every corner and crossing, by 0.87 deg at ``cold_rc_low``, 0.094 MHz at
+``fs_hot`` and 0.78 dB at slow. The DC loop gain at fs, 1.98 V, 85 C is the next entry.
+
+The other rows run after the fix still hold (``signoff sim`` on the extracted macro of 2fea895):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow
+     - fast
+   * - ``tail_current`` (%)
+     - 0.0005
+     - 0.134
+     - 0.684
+   * - ``trim_step`` (mV)
+     - 0.5497
+     - 0.5538
+     - 0.5428
+   * - ``trim_range`` (mV)
+     - 8.200
+     - 8.261
+     - 8.098
+   * - ``noise`` (uVrms)
+     - 4.240
+     - 3.897
+     - 4.431
+   * - ``deviation`` (uV)
+     - 2.004
+     - 0.516
+     - 9.813
+   * - ``iq`` (mA), ``main_typ`` (dB), ``vddx_headroom`` (V)
+     - 0.4275, -72.52, 1.488
+     -
+     -
+
+Over the eight mismatch samples of the ``trim`` bench at tt the trimmed offset is 0.003 to 0.237 mV and
+the drift 0.15 to 0.94 uV/C. The untrimmed offset spreads wider with the shorter pair, 0.16 to 2.97 mV
+against 0.11 to 1.66 mV in the CI run of 77d1fb0.
+
+The trim range at fast now keeps only 0.1 mV over its 8 mV limit (8.20 mV in the CI run of 77d1fb0),
+because the step fell by about 1.3 % with the shorter pair.
+
+DC loop gain at fs, 1.98 V, 85 C
+--------------------------------
+Case: our own 70 dB row. On 958cc18 the DC loop gain at fs, 1.98 V, 85 C was 61.9 dB at Vdd - 0.15 V
+and 65.1 dB at 0.15 V. After the fix above it is 62.6 and 61.7 dB (table above), and 71.0 dB at
+``hot_low_rc_high``.
+
+Cause: the low-threshold output PMOS needs only 0.28 to 0.31 V of Vsg at fs, 85 C, and that is all the
+room the PMOS mirror's output device and its cascode have between vdd and ``gatep``. At Vdd - 0.15 V
+the mirror's input cascode was in triode (Vsd 77 mV against a Vdsat of 89 mV) and the output cascode
+29 mV above its Vdsat, with a gm/gds of 5.7 against 17 at fast (schematic output stage on the extracted
+core). The gain at ``gatep`` was 12 to 13 dB under fast's, and the output devices near triode at
+either end of the range leave only 8 to 17 dB in the output stage there. With the mirror's sources
+and its triode bias device 0.1 V above vdd, a diagnostic only, the fixed macro gives 72.7 to 73.6 dB
+at both ends (edited netlist).
+
+Attempts, each in an edited netlist of 958cc18 unless it says otherwise (lowest level):
+
+- Less mirror Vsd, with the triode bias device 12 and 24 um wide: 62.8 and 61.0 dB, because the
+  mirror device itself then nears triode. On the fixed macro, 12 um gave 62.8 dB.
+- The mirror twice as wide, alone and with the 12 um bias device: 63.1 and 64.5 dB, with the phase
+  margin at ``cold_rc_low`` down to 54.1 and 53.9 deg.
+- The mirror's cascodes twice as wide or at L = 0.5 on the fixed macro: 60.9 and 57.3 dB.
+- The output PMOS at 0.75 and 0.6 of its width, for more Vsg: 64.1 and 64.0 dB, with the UGB at
+  ``hot_low_rc_high`` down to 5.04 and 4.84 MHz, since the denser PMOS is nearer triode at
+  Vdd - 0.15 V. At L = 1.5: 65.8 dB and 4.6 MHz.
+- More idle current, for more Vsg: 66.0 dB with 1.5 times the idle current (107 uA more at tt), and
+  70.0 dB with 1.7 times (146 uA more), where the UGB at the hot crossings fell to 4.79 MHz.
+
+Fix: none. The best figure that keeps the loop targets is the 61.7 dB of the fix above. Meeting 70 dB
+needs about 0.1 V more room for the mirror at fs and hot, which this output stage gives only for
+about 0.15 mA more idle current and a slower loop at the hot crossings. A mirror supplied from a
+rail above vdd, or a gain-boosted output cascode, would be a new block, and neither was tried. The
+case stays on the pending list.
