@@ -584,7 +584,7 @@ at tt, slow, fast and the eight crossings on the drawn macro.
 
 Cause: as found above, the output pole at the cold corners, and the drawn plates and wiring.
 
-Fix: three changes, in commits 96016b9 and 2fea895.
+Fix: three changes, in commits 1ee36e5 and ebdddef.
 
 - The output NMOS is eight fingers of 6.25 um (50 um as before) in two halves, with the stack's six
   0.51 um fingers between them. This gives up on purpose the matched finger width of the entry
@@ -607,7 +607,8 @@ the fix, the supply current stays within 2 uA of its old value, but ``cold_rc_lo
 the CI run of 77d1fb0.
 
 The ``stability`` bench on the extracted macro, worst of the three input levels, before (958cc18) and
-after (2fea895), with the crossings appended to a scratch copy of the configuration:
+after (the cells of ebdddef with the benches of 958cc18, on a branch that was later put onto main), with
+the crossings appended to a scratch copy of the configuration:
 
 .. list-table::
    :header-rows: 1
@@ -688,7 +689,7 @@ after (2fea895), with the crossings appended to a scratch copy of the configurat
 Every target now holds at every corner and crossing, by 0.87 deg at ``cold_rc_low``, 0.094 MHz at
 ``fs_hot`` and 0.78 dB at slow. The DC loop gain at fs, 1.98 V, 85 C is the next entry.
 
-The other rows run after the fix still hold (``signoff sim`` on the extracted macro of 2fea895):
+The other rows run after the fix still hold (``signoff sim`` on the extracted macro, the same branch):
 
 .. list-table::
    :header-rows: 1
