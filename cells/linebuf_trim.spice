@@ -53,11 +53,12 @@ xmref4d stack4_3 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0
 * 4 mV pair offset drifted 8.9 uV/C after trim. xpset's fingers are kept 4.6 um wide on purpose,
 * because narrow fingers in this width bin made Iu fall fastest. Six such fingers under this diode
 * gave -0.17 %/C, and the same offset then drifted 3.7 uV/C. The diode is wide, so the strings keep
-* 0.44 V at ss, -40 C, 1.62 V.
-xpd1 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpd2 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpd3 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpd4 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 0.44 V at ss, -40 C, 1.62 V. Its width trims Iu: 31.4 um against 32 gave 1.9 % more, which brought
+* the step back to 0.553 to 0.564 mV over the corners after the pair's L = 0.5 raised gm1.
+xpd1 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=31.4 l=4 ad=9.106 as=9.106 pd=63.38 ps=63.38
+xpd2 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=31.4 l=4 ad=9.106 as=9.106 pd=63.38 ps=63.38
+xpd3 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=31.4 l=4 ad=9.106 as=9.106 pd=63.38 ps=63.38
+xpd4 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=31.4 l=4 ad=9.106 as=9.106 pd=63.38 ps=63.38
 
 * The number of fingers of xpset sets the unit current, about 66 nA at tt (half the step times gm1),
 * which centres the step for the 21 uA tail. Wider fingers would leave the width bin.

@@ -7,7 +7,7 @@ drc off
 
 # Sizes of the PMOS diode fingers (xpd1 to xpd4) and of xpset, whose width is a finger's
 
-set diode_w 32
+set diode_w 31.4
 set diode_l 4
 set set_w 4.6
 set set_l 8
