@@ -3,67 +3,67 @@ Merged fingers: mismatch of the input pair drawn finger by finger, merged with m
 * Both sides of the pair at the same source, gate and drain voltages, about 10 uA a side at tt. The
 * kit draws every mismatch term once for each instance, so only the sides' current ratio is read.
 vsource source 0 dc {vdd+1.3}
-vgate gate 0 dc {vdd+1.3-0.92}
+vgate gate 0 dc {vdd+1.3-0.76}
 vdrain drain 0 dc 0.4
 
 * separate fingers, side a
 vsepa drain sepa dc 0
-xsepa0 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepa1 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepa2 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepa3 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepa4 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepa5 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepa6 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepa7 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepa8 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepa9 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepa10 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepa11 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepa12 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepa13 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepa14 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepa15 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepa16 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepa17 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepa18 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepa19 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
+xsepa0 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepa1 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepa2 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepa3 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepa4 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepa5 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepa6 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepa7 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepa8 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepa9 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepa10 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepa11 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepa12 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepa13 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepa14 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepa15 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepa16 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepa17 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepa18 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepa19 sepa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
 * separate fingers, side b
 vsepb drain sepb dc 0
-xsepb0 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepb1 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepb2 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepb3 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepb4 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepb5 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepb6 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepb7 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepb8 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepb9 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepb10 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepb11 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepb12 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepb13 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepb14 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepb15 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepb16 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepb17 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepb18 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
-xsepb19 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2
+xsepb0 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepb1 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepb2 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepb3 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepb4 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepb5 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepb6 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepb7 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepb8 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepb9 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepb10 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepb11 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepb12 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepb13 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepb14 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepb15 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepb16 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepb17 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepb18 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
+xsepb19 sepb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2
 
 * merged with mult, side a
 vmulta drain multa dc 0
-xmulta multa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2 mult=20 m=20
+xmulta multa gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2 mult=20 m=20
 * merged with mult, side b
 vmultb drain multb dc 0
-xmultb multb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2 mult=20 m=20
+xmultb multb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2 mult=20 m=20
 
 * merged without mult, side a
 vbarea drain barea dc 0
-xbarea barea gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2 m=20
+xbarea barea gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2 m=20
 * merged without mult, side b
 vbareb drain bareb dc 0
-xbareb bareb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=30 as=30 pd=101.2 ps=101.2 m=20
+xbareb bareb gate source source sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=30 as=30 pd=101.2 ps=101.2 m=20
 
 .control
 op
