@@ -1,6 +1,11 @@
 Input stage operating point in the follower
 * The pair's gm is read from the device, so run this deck on the schematic.
 
+* the blocks from their schematics, since the configuration simulates the drawn macro as one cell
+.include ../cells/linebuf_input.spice
+.include ../cells/linebuf_output.spice
+.include ../cells/linebuf_trim.spice
+
 * supplies and the world outside
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -2,6 +2,11 @@ Output stage operating points at both ends of the swing
 * Margins are Vds - Vdsat in volts, one finger standing for each output device.
 * iout_p_margin is the NMOS output gate's level above the sink's and cascode's Vdsat, to be at least 0.05 V.
 
+* the blocks from their schematics, since the configuration simulates the drawn macro as one cell
+.include ../cells/linebuf_input.spice
+.include ../cells/linebuf_output.spice
+.include ../cells/linebuf_trim.spice
+
 * supplies and the world outside
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -53,11 +58,16 @@ let fold_a_lo = v(fold_a)
 let fold_b_lo = v(fold_b)
 let outn_ua_lo = 0
 let outp_ua_lo = 0
+* eight output NMOS fingers and 98 output PMOS fingers
+let finger = 0
+repeat 8
+  set nfinger = @m.xout.xoutn$&finger
+  let outn_ua_lo = outn_ua_lo + $nfinger$nid
+  let finger = finger + 1
+end
 let finger = 0
 repeat 98
-  set nfinger = @m.xout.xoutn$&finger
   set pfinger = @m.xout.xoutp$&finger
-  let outn_ua_lo = outn_ua_lo + $nfinger$nid
   let outp_ua_lo = outp_ua_lo + $pfinger$pid
   let finger = finger + 1
 end
@@ -85,11 +95,16 @@ let fold_a_hi = v(fold_a)
 let fold_b_hi = v(fold_b)
 let outn_ua_hi = 0
 let outp_ua_hi = 0
+* eight output NMOS fingers and 98 output PMOS fingers
+let finger = 0
+repeat 8
+  set nfinger = @m.xout.xoutn$&finger
+  let outn_ua_hi = outn_ua_hi + $nfinger$nid
+  let finger = finger + 1
+end
 let finger = 0
 repeat 98
-  set nfinger = @m.xout.xoutn$&finger
   set pfinger = @m.xout.xoutp$&finger
-  let outn_ua_hi = outn_ua_hi + $nfinger$nid
   let outp_ua_hi = outp_ua_hi + $pfinger$pid
   let finger = finger + 1
 end
