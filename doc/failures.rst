@@ -762,4 +762,41 @@ Fix: none. The best figure that keeps the loop targets is the 61.7 dB of the fix
 needs about 0.1 V more room for the mirror at fs and hot, which this output stage gives only for
 about 0.15 mA more idle current and a slower loop at the hot crossings. A mirror supplied from a
 rail above vdd, or a gain-boosted output cascode, would be a new block, and neither was tried. The
-case stays on the pending list.
+case stays on the pending list. ``make crossings`` on commit 7b148c7 (Records outside CI) gives 61.63 dB
+at 0.15 V and 62.53 dB at Vdd - 0.15 V there, and the output operating-point bench at ``fs_hot`` (block
+schematics) puts the mirror's output cascode 1.8 mV inside triode with the output at 0.15 V and the
+output PMOS 0.6 mV above its Vdsat at Vdd - 0.15 V.
+
+Vddx headroom at the hot low-supply crossings on the drawn macro
+----------------------------------------------------------------
+Case: ``make crossings`` on commit 7b148c7 (Records outside CI) gives Vddx - Vdd = 1.3229 V at ff,
+1.62 V, 85 C and 1.3274 V there with resistors and capacitors high, over the specification's 1.3 V but
+under the design's own 1.33 V target from the review of the first landing (T2). The other six crossings
+give 1.3369 V or more.
+
+Cause: not split. The ``pump`` bench, which runs the pump and clock driver from their schematics into a
+25 uA stand-in for the input stage, gives 1.356 and 1.358 V at those crossings, so the whole drawn macro
+sits 27 to 42 mV under it at every crossing. The drawn pump's wiring and the real load share that
+difference, and neither was measured alone. As the entry "Vddx headroom at hot, low supply" found, the
+headroom plus the follower's Vds is set by the drain doubler's loss, and the follower keeps 0.214 V here.
+
+Fix: none on the drawn macro. The attempts on the pump's schematic are the three entries after "Vddx
+headroom at hot, low supply"; each traded the headroom against the follower's Vds or lost Vx. The case
+stands in the pending list.
+
+Trim DAC slow to settle after power-up
+--------------------------------------
+Case: ``make powerup`` on commit 7b148c7 (Records outside CI) ran power-up at the trim codes 00000 and
+11111 as well as 10000. A hand run of the power-up deck at tt and code 10000, with averages over 3 us
+windows, gave a supply current of 0.4275 mA at 12 to 15 us, the system bench's idle window, against
+0.4106, 0.4038 and 0.4034 mA at 20, 30 and 40 us and after; the output moved by 0.28 mV over the same
+time, and Vddx by less than 0.01 mV.
+
+Cause: the DAC's shared gate node ``ngate`` settles slowly. It stood at 0.864 V at 12 to 15 us, 1.077 V
+at 20 us and 1.134 V from 40 us on. The bias and the pump are settled by 12 us.
+
+Fix: none in the circuit. Start-up at every code stays inside the specification's 50 us (Records
+outside CI), and the trim search and the trimmed offset start from operating points, which see the
+settled DAC. The system bench keeps its 12 to 15 us window, since a later one would lengthen every
+whole-circuit run, so its ``iq`` row reads 24 uA (6 %) above the settled current at tt, on the safe side
+of the row's 0.6 mA.
