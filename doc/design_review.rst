@@ -4,13 +4,17 @@ Design review
 The plan was reviewed once before any circuit was drawn, by reading and by hand calculation from the
 kit's model cards. Nothing was simulated in the review. A second reading of the plan later added four
 cases (S1 to S4), a review of the first landing, with all five blocks on the schematic, added six more
-(T1 to T6), and a review of the signed-off buffer with its core drawn added seven (U1 to U7). The table
-keeps each failing case, its fix and the run that covers it. For R1 to T6 the last column gives what that
-run printed in the CI run of ``signoff run`` on commit f018f82, where every bench of the whole buffer
-simulated the extracted core with the output stage and trim DAC on the schematic. For U1 to U7 it gives
-the CI run of commit 77d1fb0, where every bench simulates the extraction of the whole drawn macro. A row
-that names a block bench or the Records outside CI takes that run's figures and commit instead. A case
-whose run does not exist yet would be on the pending list, which now holds one crossing of U3.
+(T1 to T6), a review of the signed-off buffer with its core drawn added seven (U1 to U7), and a review
+of the drawn macro added five (V1 to V5). The table keeps each failing case, its fix and the run that
+covers it. For R1 to T6 the last column gives what that run printed in the CI run of ``signoff run`` on
+commit f018f82, where every bench of the whole buffer simulated the extracted core with the output stage
+and trim DAC on the schematic. For U1 to U7 and V1 to V5 it gives the CI run of commit 579a9c5, on a
+clean clone with an empty HOME and alone on the machine, where every bench simulates the merged
+extraction of the whole drawn macro. A row that names a block bench or the Records outside CI takes
+that run's figures and commit instead (the records on the drawn macro ran on commit 7b148c7, whose
+circuit and layout 579a9c5 keeps). A case whose run does not exist yet would be on the pending list,
+which now holds the DC loop gain at one crossing (U3, V3), the headroom at two crossings (U2) and the
+drift of large corrections (U7), each with its attempts.
 
 .. list-table::
    :header-rows: 1
@@ -166,31 +170,31 @@ whose run does not exist yet would be on the pending list, which now holds one c
      - moderate
      - The pump fault is caught on ``tail_current``, whose bench holds the doublers' outputs at a short warm-started transient's levels: with the plates in phase Vx collapses to about 1.9 V, and the tail has no headroom at Vdd - 0.15 V. The trim bench takes the untrimmed offset from the search's own operating point at the untrimmed code instead of a whole-circuit transient of its own. The class-AB fault stays on ``thd``.
      - the planted faults, CPU table in the README
-     - partly: in CI the pump fault fails ``tail_current`` at every corner (100, 100 and 99.97 % against 3 %; without the fault 0.04, 0.63 and 0.43 %), with its held levels at a Vx of 1.79 to 2.17 V, and its three tail runs cost about 2 CPU minutes each when run alone. CI as a whole took longer, 96 minutes, because the drawn macro's transients take two to three times as long as before (README, CPU time), so the aim of 30 minutes is missed
+     - passes: in CI the pump fault fails ``tail_current`` at every corner (99.998, 100 and 99.23 % at tt, slow and fast, with its held Vx at 1.97, 1.74 and 2.17 V, against 3 %; without the fault 0.0, 0.135 and 0.685 %). CI as a whole took 17.0 minutes on 8 cores and 69.9 CPU minutes (V1)
    * - U2
      - Drawn, the output stage loses its MIM wire-load stand-ins, and the loop targets of T1 (60 deg, 5.5 MHz, 10 dB at the three input levels) and the 1.33 V headroom target of T2 were already missed by a little on the extracted core (9.9 dB, 1.323 V).
      - moderate
      - The stand-ins are gone and every bench simulates the whole macro's extraction. The trim DAC's legs were rerouted after their first drawing cost 8 deg of phase margin (Design failures).
      - ``stability``, ``system`` at the sign-off corners, crossing records
-     - held at the sign-off corners: worst phase margin 66.98 deg (fast, mid-supply), lowest UGB 5.697 MHz (fast, Vdd - 0.15 V), lowest gain margin 10.04 dB (slow, 0.15 V), Vddx - Vdd 1.488, 1.346 and 1.629 V at tt, slow and fast; at the crossings (``stability`` only, records outside CI) the specification's 55 deg and 5 MHz hold but the targets do not: 55.5 deg at ss, 1.62 V, -40 C with resistors and capacitors low, and 5.13 to 5.34 MHz at the hot low-supply crossings and at fs, 1.98 V, 85 C (Design failures, no attempt yet); headroom at the crossings was not run on the drawn macro
+     - loop held, headroom missed at two crossings: at the sign-off corners the worst phase margin is 73.45, 75.56 and 68.33 deg, the lowest UGB 7.202, 8.846 and 6.224 MHz and the lowest gain margin 12.95, 10.79 and 15.07 dB (worst of the three levels at tt, slow and fast), and Vddx - Vdd is 1.488, 1.346 and 1.629 V; at the eight crossings (``make crossings`` on 7b148c7, records outside CI) the loop keeps at least 60.84 deg, 5.594 MHz and 11.44 dB after the fix of V4, and Vddx - Vdd is 1.3229 and 1.3274 V at ff, 1.62 V, 85 C with typical and high passives, under the 1.33 V target and over the specification's 1.3 V, and at least 1.3369 V elsewhere (pending list, Design failures)
    * - U3
      - The DC loop gain falls from mid-supply to Vdd - 0.15 V (97 to 84 dB at tt, 90 to 74 dB at fast) as the output devices near triode, and further at a skewed process corner.
      - moderate
      - ``stability`` prints the lowest DC loop gain of the three levels, and an own row holds it at 70 dB or more. The crossings gain sf and fs, each at 1.62 V, -40 C and at 1.98 V, 85 C, and run the transfer bench beside the loop.
      - ``stability`` (own row ``dc_loop_gain``), crossing records
-     - held at the sign-off corners, missed at one crossing: lowest DC loop gain 84.4, 87.0 and 74.4 dB at tt, slow and fast (at Vdd - 0.15 V), with the deviation row at 1.95, 2.03 and 8.64 uV; at the crossings 61.9 dB at fs, 1.98 V, 85 C misses the 70 dB row and stands in the pending list, and the other seven crossings give 73.2 dB or more; the transfer at the crossings was not run on the drawn macro
+     - held at the sign-off corners, missed at one crossing: lowest DC loop gain 82.94, 86.29 and 73.5 dB at tt, slow and fast, with the deviation row at 2.056, 0.522 and 9.598 uV; at the crossings (``make crossings`` on 7b148c7) 61.63 dB at fs, 1.98 V, 85 C misses the 70 dB row and stands in the pending list with five attempts (V3), the other seven crossings give 70.97 dB or more, and the transfer's deviation is at most 22.1 uV, at fs, 1.98 V, 85 C
    * - U4
      - The class-AB idle current is set by the translinear stacks against the output fingers, and drawn apart they would move the idle current, the output pole and the THD.
      - serious
-     - Six stack fingers stand among 98 output fingers in one row, at the same finger width and orientation, on the NMOS and the PMOS side (both ratios 16.33). The idle current fell by 6 % at tt and 13 % at slow, because the narrow stack device no longer adds narrow-width current (Design failures).
+     - Six stack fingers stand among 98 output fingers in one row, at the same finger width and orientation, on the NMOS and the PMOS side (both ratios 16.33). The idle current fell by 6 % at tt and 13 % at slow, because the narrow stack device no longer adds narrow-width current (Design failures). The fix of V4 gave up the matched width on the NMOS side on purpose: the output NMOS is eight 6.25 um fingers in two halves round the stack's six 0.51 um fingers, for more idle current at the cold corners.
      - ``system`` (``iq``), mismatch records
-     - passes: the quiescent current is 0.414 mA at tt against 0.430 mA with the output stage on the schematic, and the THD rows keep 29 dB of margin (model) and 8.8 dB (100 kHz tone). The idle current over the eight mismatch samples on the extracted macro (``make mismatch``) was not run in this landing, for CPU time
+     - passes: the quiescent current is 0.4275 mA at tt (0.340 and 0.505 mA at slow and fast), and the THD rows keep 30.6 dB of margin (model) and 11.4 dB (100 kHz tone). Over the eight mismatch samples at tt (``make mismatch`` on 7b148c7) it is 0.4054 to 0.4788 mA, sigma 0.026 mA. The system bench reads it at 12 to 15 us, before the trim DAC's gate node has settled, and the settled current at tt is 0.4034 mA (power-up record, Design failures)
    * - U5
      - ``make sim`` on a fresh clone stopped at once, because nothing built the layout that it simulates.
      - serious
      - ``make sim`` and ``make signoff`` build the layout first, and the records build it in their copies.
      - ``make sim`` on a fresh clone with an empty HOME
-     - passes: ``make sim`` on a fresh clone of 77d1fb0 with an empty HOME built the core and the macro and ended with main_typ met (-70.92 dB against -60 dB), exit status 0
+     - passes: ``make sim`` on a fresh clone of 579a9c5 with an empty HOME built the core, the macro and the merged netlist and ended with main_typ met (-72.37 dB against -60 dB), exit status 0, in 4.4 minutes (V2)
    * - U6
      - Writing the core, Magic reported seven CIF errors (the thick-oxide marker of ``linebuf_input`` and its devices disagreeing), which DRC did not catch.
      - moderate
@@ -202,4 +206,34 @@ whose run does not exist yet would be on the pending list, which now holds one c
      - moderate
      - The unit current's mirror is six narrow fingers, which gives it a slope of -0.17 %/C at tt against -0.04 %/C before (Design failures, with every attempt).
      - ``trim`` (stretch row ``offset_drift``), ``make drift``
-     - improved: over the eight CI samples (untrimmed 0.11 to 1.66 mV) the worst drift is 0.68 uV/C, against 2.32 uV/C before; with planted pair offsets at tt, no mismatch, 1.91 and 1.33 uV/C at 2 mV and 3.76 and 3.17 uV/C at 4 mV, so a 4 mV correction still drifts past the 3 uV/C stretch row (``drift`` bench while designing, core extracted); over two mismatch samples of ``make drift`` on the drawn macro the drift is 0.6 to 1.1 uV/C for each mV corrected, and 3.4 to 4.3 uV/C for corrections of 3.8 to 5.6 mV (records outside CI; six samples not run)
+     - improved, and open for large corrections: over the eight CI samples (untrimmed 0.18 to 1.52 mV) the worst drift is 1.16 uV/C, against 2.32 uV/C before the fix; with pair offsets of 2 and 4 mV of either sign planted on the eight mismatch samples (``make drift`` on 7b148c7) every correction up to 3.88 mV stays within 3 uV/C, and seven of the nine from 3.88 to 5.57 mV exceed it, at most 4.08 uV/C. That case stands in the pending list
+   * - V1
+     - The buffer's benches cost about 350 CPU minutes on the extracted macro, its two faults about 45 and the drawn configurations about 12: 77 minutes on 8 cores, and about three hours on a 2-core machine against CI's two hours.
+     - serious
+     - The benches simulate the macro's extraction with its parallel fingers merged into multiplied devices that keep the group's mismatch (``make netlist``, 690 extracted MOSFETs into 318), KLU in every run but ``.noise``, and records no longer than their figures need: the system bench 35 us (from 47), the transfer staircase 18.3 us (from 23.9), the held doublers' pump transient 6 us (from 10), the model's clock lines over 3 us (from 5), the core bench warm-started for 10 us, the macro bench 15 us, the trimmed offset's transient at reltol 1e-4. The output NMOS came down to eight fingers with the fix of V4.
+     - CPU table in the README, from one CI run alone; Sign-off cost in Records outside CI; ``make profile``, ``make merged-pair``; unit tests of the merge
+     - passes: the three configurations cost 69.9 CPU minutes, summed per run folder, in the CI run of 579a9c5 alone on 8 cores (17.0 minutes of wall time), against 386 CPU minutes in our run of 44e0cb7 and the review's about 400 (README, CPU time). No bench, row, corner, sample or fault was dropped. With the levers alone every row at tt moved by less than a tenth of its margin; the trimmed offsets of single samples moved more, because the merged netlist draws each merged group's mismatch once instead of once a finger (Records outside CI, Sign-off cost)
+   * - V2
+     - ``make sim`` on a fresh clone took 24 minutes before it showed the buffer following a tone.
+     - serious
+     - The levers of V1, which the system bench shares.
+     - ``make sim`` on a fresh clone with an empty HOME, timed
+     - passes: ``make sim`` on a fresh clone of 579a9c5 with an empty HOME, alone on the machine, took 4.4 minutes (264 s, of which 27 s built the layout and the merged netlist and 3.6 minutes simulated) and ended with main_typ met (-72.37 dB against -60 dB), exit status 0; a first timing on 7b148c7, just after the machine had started, took 6.8 minutes for the same simulation
+   * - V3
+     - DC loop gain at fs, 1.98 V, 85 C of 61.9 dB at Vdd - 0.15 V against our own 70 dB row, pending with no attempt.
+     - moderate
+     - None found. Five attempts (mirror Vsd, a wider mirror, wider or shorter cascodes, a narrower or longer output PMOS, more idle current) are in Design failures (DC loop gain at fs, 1.98 V, 85 C); 70 dB came only with 1.7 times the idle current and a UGB of 4.79 MHz at the hot crossings.
+     - ``stability`` at the crossings (``make crossings``)
+     - open: 61.63 dB at 0.15 V and 62.53 dB at Vdd - 0.15 V at fs, 1.98 V, 85 C (``make crossings`` on 7b148c7), on the pending list with its five attempts; the deviation there is 22.1 uV against 80 uV
+   * - V4
+     - On the drawn macro the phase margin was 55.5 deg at ss, 1.62 V, -40 C with passives low, and the UGB 5.13 to 5.34 MHz at the hot low-supply crossings, against the targets of T1.
+     - serious
+     - Cause: the drawn wiring took about 2 deg and 0.37 MHz, and the matched stack fingers about 3 deg at the cold crossings through a lower idle current (Design failures, with the wiring table). Fix: the output NMOS as eight 6.25 um fingers round the stack's six narrow ones, the input pair and tail replica at L = 0.5, the Miller capacitors 1.73 and 2.24 pF and the NMOS nulling resistor 10.8 kOhm. The idle current rose to 0.4275 mA at tt; 44 um of output NMOS kept 0.414 mA but gave 58.5 deg at ss, 1.62 V, -40 C with passives low (Design failures).
+     - ``stability`` in CI and at the crossings (``make crossings``)
+     - passes: at the sign-off corners the worst phase margin is 73.45, 75.56 and 68.33 deg, the lowest UGB 7.202, 8.846 and 6.224 MHz and the lowest gain margin 12.95, 10.79 and 15.07 dB; at the eight crossings (``make crossings`` on 7b148c7) at least 60.84 deg (ss, 1.62 V, -40 C, passives low), 5.594 MHz (fs, 1.98 V, 85 C) and 11.44 dB (sf, 1.62 V, -40 C); over the eight mismatch samples at tt at least 71.42 deg, 7.043 MHz and 12.55 dB (``make mismatch``). The idle current is 0.4275 mA at tt in the system bench's window and 0.4034 mA settled (Design failures, Trim DAC slow to settle after power-up), against 0.414 and 0.3913 mA on 958cc18, before the fix
+   * - V5
+     - ``system`` and ``transfer`` at the crossings, ``make mismatch``, ``make powerup``, ``make tail-ammeter`` and six of the eight ``make drift`` samples had no figures on the drawn macro.
+     - moderate
+     - All of them run on the drawn macro, in copies of 7b148c7.
+     - Records outside CI (The drawn macro)
+     - done on 7b148c7: ``make crossings`` (every bench of the whole buffer at the eight crossings, and the block benches once their decks were mended), ``make mismatch`` (idle current 0.4054 to 0.4788 mA over the eight samples), ``make powerup`` (with the two end codes), ``make drift`` (all eight samples), ``make tail-ammeter`` (within 2.5 ppm), ``make merged-pair`` and ``make profile``. Three cases stand in the pending list: the DC loop gain at fs, 1.98 V, 85 C (V3), Vddx - Vdd of 1.3229 and 1.3274 V at ff, 1.62 V, 85 C against the 1.33 V target, and the drift of 3.9 to 5.6 mV corrections (U7)

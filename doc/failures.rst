@@ -790,7 +790,8 @@ Case: ``make powerup`` on commit 7b148c7 (Records outside CI) ran power-up at th
 11111 as well as 10000. A hand run of the power-up deck at tt and code 10000, with averages over 3 us
 windows, gave a supply current of 0.4275 mA at 12 to 15 us, the system bench's idle window, against
 0.4106, 0.4038 and 0.4034 mA at 20, 30 and 40 us and after; the output moved by 0.28 mV over the same
-time, and Vddx by less than 0.01 mV.
+time, and Vddx by less than 0.01 mV. On commit 958cc18, before the loop fix, the system bench read
+0.414 mA and the power-up bench 0.3913 mA after 80 us, so the row read high there too.
 
 Cause: the DAC's shared gate node ``ngate`` settles slowly. It stood at 0.864 V at 12 to 15 us, 1.077 V
 at 20 us and 1.134 V from 40 us on. The bias and the pump are settled by 12 us.
