@@ -277,8 +277,9 @@ gate node has settled, so it stands above the settled current: 0.4034 mA at tt a
 after 80 us (Records outside CI, power-up on commit 7b148c7), against 0.4275 and 0.5051 mA in the system
 bench at tt and fast.
 
-At the crossings of the specification's ranges (Records outside CI, every bench of the whole buffer on
-commit 7b148c7) every row of the specification holds. Two figures of our own fall short there and stand
+At the crossings of the specification's ranges (Records outside CI: the loop, transfer, tail, trim DAC
+and whole-buffer benches on commit 7b148c7) every row of the specification that those benches judge
+holds; the model, noise and trim benches did not run there. Two figures of our own fall short there and stand
 in the pending list: the DC loop gain at fs, 1.98 V, 85 C is 61.6 dB against our own 70 dB, and Vddx
 sits 1.3229 V above Vdd at ff, 1.62 V, 85 C against the design's 1.33 V.
 

@@ -236,4 +236,4 @@ drift of large corrections (U7), each with its attempts.
      - moderate
      - All of them run on the drawn macro, in copies of 7b148c7.
      - Records outside CI (The drawn macro)
-     - done on 7b148c7: ``make crossings`` (every bench of the whole buffer at the eight crossings, and the block benches once their decks were mended), ``make mismatch`` (idle current 0.4054 to 0.4788 mA over the eight samples), ``make powerup`` (with the two end codes), ``make drift`` (all eight samples), ``make tail-ammeter`` (within 2.5 ppm), ``make merged-pair`` and ``make profile``. Three cases stand in the pending list: the DC loop gain at fs, 1.98 V, 85 C (V3), Vddx - Vdd of 1.3229 and 1.3274 V at ff, 1.62 V, 85 C against the 1.33 V target, and the drift of 3.9 to 5.6 mV corrections (U7)
+     - done on 7b148c7: ``make crossings`` (``stability``, ``transfer``, ``tail``, ``trimdac`` and ``system`` at the eight crossings, and the block benches once their decks were mended; the model, noise and trim benches are not part of it), ``make mismatch`` (idle current 0.4054 to 0.4788 mA over the eight samples), ``make powerup`` (with the two end codes), ``make drift`` (all eight samples), ``make tail-ammeter`` (within 2.5 ppm), ``make merged-pair`` and ``make profile``. Three cases stand in the pending list: the DC loop gain at fs, 1.98 V, 85 C (V3), Vddx - Vdd of 1.3229 and 1.3274 V at ff, 1.62 V, 85 C against the 1.33 V target, and the drift of 3.9 to 5.6 mV corrections (U7)

@@ -17,7 +17,7 @@ with the estimated wire loads that the blocks carried before they were drawn.
    * - Target
      - Runs
    * - ``make crossings``
-     - every bench of the whole buffer that CI runs at a corner, and the block benches, at the eight
+     - the loop, transfer, tail, trim DAC and whole-buffer benches, and the block benches, at the eight
        crossings (below)
    * - ``make mismatch``
      - trim DAC, whole buffer and loop gain over the eight fixed-seed mismatch samples at tt
@@ -500,8 +500,9 @@ with the skewed process corners:
      - 85 C
      - typical
 
-``make crossings`` ran every bench of the whole buffer that CI runs at a corner (``stability``,
-``transfer``, ``tail``, ``trimdac`` and ``system``) at the eight crossings on the drawn macro. The loop
+``make crossings`` ran ``stability``, ``transfer``, ``tail``, ``trimdac`` and ``system`` at the eight
+crossings on the drawn macro; the model, noise and trim benches, which CI runs at its corners, are not
+part of it. The loop
 figures are the worst of the three input levels (0.15 V, mid-supply and Vdd - 0.15 V), with the
 doublers' outputs held at a pump transient's levels:
 
@@ -689,11 +690,10 @@ doublers' outputs held at a pump transient's levels:
      - 1.5850
      - 1.9330
 
-Every row of the specification holds at every crossing, and so do the loop targets of the review of
-the first landing (60 deg, 5.5 MHz and 10 dB at all three input levels): the closest are 60.84 deg at
-``cold_rc_low`` and 5.594 MHz at ``fs_hot``, both at Vdd - 0.15 V, and 11.44 dB at ``sf_cold`` at
-0.15 V. Two
-figures miss our own rows or targets, and both stand in the pending list:
+Every row of the specification that these benches judge holds at every crossing, and so do the loop
+targets of the review of the first landing (60 deg, 5.5 MHz and 10 dB at all three input levels): the
+closest are 60.84 deg at ``cold_rc_low`` and 5.594 MHz at ``fs_hot``, both at Vdd - 0.15 V, and 11.44 dB
+at ``sf_cold`` at 0.15 V. Two figures miss our own rows or targets, and both stand in the pending list:
 
 - The DC loop gain at ``fs_hot`` is 61.63 dB at 0.15 V and 62.53 dB at Vdd - 0.15 V, against our own
   70 dB row (Design failures, DC loop gain at fs, 1.98 V, 85 C, with five attempts). The transfer's

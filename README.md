@@ -41,14 +41,15 @@ noise.
 At the three sign-off corners the design targets of the reviews hold on the drawn macro: the loop keeps
 at least 68.33 deg, 6.224 MHz and 10.79 dB at every input level, and Vddx sits at least 1.346 V above Vdd
 (1.33 V target). At the eight crossings of the specification's ranges, outside CI, every row of the
-specification holds and the loop keeps its targets too (at least 60.84 deg, 5.594 MHz and 11.44 dB).
+specification that the crossing benches judge holds (the model, noise and trim benches did not run
+there), and the loop keeps its targets too (at least 60.84 deg, 5.594 MHz and 11.44 dB).
 Two figures there miss our own row or target and stand on the pending list: the DC loop gain is 61.6 dB
 at fs, 1.98 V, 85 C, under our own 70 dB row, and Vddx sits 1.323 V above Vdd at ff, 1.62 V, 85 C, under
 the 1.33 V target (see Design failures). With pair offsets of 4 mV planted on the mismatch samples, the
 post-trim drift of corrections over 3.9 mV also exceeds the 3 uV/C of the stretch row, and that case is
 on the list too.
 
-The crossings (every bench of the whole buffer, and the block benches), the mismatch spread of the
+The crossings (the loop, transfer, tail, trim DAC and whole-buffer benches, and the block benches), the mismatch spread of the
 trim step, quiescent current, headroom and loop margins, the post-trim drift against planted offsets,
 the power-up cases, the tail ammeter check, the solver profile and the merged fingers' mismatch are in
 Records outside CI, all on the drawn macro of commit 7b148c7.
