@@ -1,7 +1,8 @@
 Merged fingers: mismatch of the input pair drawn finger by finger, merged with mult, and merged without it
 
-* Both sides of the pair at the same source, gate and drain voltages, about 10 uA a side at tt. The
-* kit draws every mismatch term once for each instance, so only the sides' current ratio is read.
+* Both sides of the pair at the same source, gate and drain voltages: 11.3 to 11.9 uA a side over the
+* hundred samples at tt, near the pair's own 10 to 11 uA in the follower. The kit draws every
+* mismatch term once for each instance, so only the sides' current ratio is read.
 vsource source 0 dc {vdd+1.3}
 vgate gate 0 dc {vdd+1.3-0.76}
 vdrain drain 0 dc 0.4
