@@ -1,7 +1,7 @@
 CONFIG := signoff/linebuf.toml
 CORNER := tt
 
-.PHONY: test sim signoff layout netlist layout-picture plots datasheet-plots
+.PHONY: test sim sim-hp signoff layout netlist layout-picture plots datasheet-plots
 
 # unit tests of the product's measurements and trim search
 test:
@@ -13,6 +13,13 @@ sim: layout netlist
 
 signoff: layout netlist
 	signoff run $(CONFIG)
+
+# the headphone driver's schematic at one corner: power-up, pump start, the mute's release, idle and a
+# 100 kHz tone into 32 Ohm
+HP_CONFIG := signoff/linebuf_hp.toml
+
+sim-hp:
+	signoff sim $(HP_CONFIG) hp_system --corner $(CORNER)
 
 # Drawn layouts: the core's script sources the scripts of its blocks, and the macro's script sources
 # the core's and the other blocks' scripts, so each GDS holds its blocks. Run alone, a block's script

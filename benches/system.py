@@ -4,13 +4,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from linebuf import harness, stress, system_post  # noqa: E402
+from linebuf import harness, system_post  # noqa: E402
 
 
 def main():
-    text, devices = harness.whole_circuit("benches/system.spice", "system")
-    system_post.report(harness.folder(), text)
-    stress.print_figures(devices, text)
+    harness.system_bench("benches/system.spice", "system", system_post.report)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Running ngspice for the command benches: the pump transient, and the circuit with its doubler outputs held."""
 
+import dataclasses
 import os
 import re
 import subprocess
@@ -13,6 +14,67 @@ ROOT = Path(__file__).resolve().parent.parent
 # offset to 0.2 uV.
 PUMP_TRANSIENT_US = 6
 LEVEL_WINDOW_US = 2
+
+
+@dataclasses.dataclass(frozen=True)
+class Product:
+    """What the shared runs need to know of one top cell: its instance with the sources around it, where
+    its pump's doubler outputs sit, and how its output offset is read."""
+    top: str
+    dut: str                # instance and input network, with {inputs} for the input source lines
+    broken_dut: str         # the same with the loop opened at the product's loop break
+    inputs: str             # default input source lines, at mid-supply
+    pump: str               # instance path of the subcircuit that holds vx and vg, as the schematic names it
+    pump_cell: str          # that subcircuit's name
+    environment: str        # bench file prefix: PREFIX.spice, PREFIX_warm.spice, PREFIX_held.spice
+    warm_start: str
+    outputs: tuple          # the two nets whose difference is the offset of a pump transient
+    offset: str             # the output offset as an ngspice expression
+    load: str = ""          # default load lines, for a product whose environment leaves the load out
+    nodeset: tuple = ()     # nets whose pump-transient levels seed the held runs' operating points
+
+
+# The loop is broken at inn: a large inductor closes it at DC, a large capacitor injects the test signal.
+LOOP_BREAK = """lbreak out inn 1e6
+cinject inn probe 1
+vprobe probe 0 dc 0 ac 1"""
+
+LINEBUF = Product(
+    top="linebuf",
+    dut="xdut vdd 0 inp out out clk ibias trim4 trim3 trim2 trim1 trim0 vddx linebuf\n{inputs}\nrinput input_source inp 600",
+    broken_dut=f"xdut vdd 0 inp inn out clk ibias trim4 trim3 trim2 trim1 trim0 vddx linebuf\n{LOOP_BREAK}\n{{inputs}}\nrinput input_source inp 600",
+    inputs="vinput input_source 0 dc {vdd/2}",
+    pump="xdut.xcore",
+    pump_cell="linebuf_core",
+    environment="environment",
+    warm_start="warm_start.spice",
+    outputs=("out", "inp"),
+    offset="v(out) - v(inp)",
+)
+
+# The headphone driver's loops are opened inside its top cell by the stability bench (linebuf.hp), so
+# its instance is the same with the loop closed or broken.
+HEADPHONE_DUT = ("xdut vdd 0 inp inn outp outn clk ibias trim4 trim3 trim2 trim1 trim0 vddx linebuf_hp\n{inputs}\n"
+                 "rinput_p source_p inp 600\nrinput_n source_n inn 600\n{load}")
+HEADPHONE = Product(
+    top="linebuf_hp",
+    dut=HEADPHONE_DUT,
+    broken_dut=HEADPHONE_DUT,
+    inputs="vinput_p source_p 0 dc {vdd/2}\nvinput_n source_n 0 dc {vdd/2}",
+    pump="xdut",
+    pump_cell="linebuf_hp",
+    environment="hp_environment",
+    warm_start="hp_warm_start.spice",
+    outputs=("outp", "outn"),
+    offset="v(outp) - v(outn)",
+    load="rload outp outn 32\ncloadp outp 0 100p\ncloadn outn 0 100p",
+    # The mute's detector and gate drive are bistable, so a held operating point with no seed can find
+    # no solution or the muted one.
+    nodeset=("xdut.o1p", "xdut.o1n", "xdut.o2p", "xdut.o2n", "xdut.cmctl", "xdut.vcm", "xdut.ga", "xdut.gb",
+             "xdut.fold_a", "xdut.fold_b", "xdut.xsidep.gatep", "xdut.xsiden.gatep",
+             *(f"xdut.xmute.{net}" for net in ("compare", "muting", "releasing", "mute", "mute_b", "mute_up",
+                                               "mute_down", "mute_b_up", "mute_b_down", "hold", "copy", "reference"))),
+)
 
 
 def folder():
@@ -65,13 +127,13 @@ def probes(text, netlist_text=None):
     return re.sub(r"\bxdut\.((?:x\w+\.)+)(\w+)", lambda match: "xdut." + match[1].replace(".", "_") + match[2], text)
 
 
-def held(netlist_text, vx, vg, ripple=False):
+def held(netlist_text, vx, vg, ripple=False, product=LINEBUF, doubled=False):
     """Insert sources on the doubler outputs into the subcircuit that holds them. The nets vx and vg are
     labelled in the drawn core, so they keep their names in the extraction; a netlist without them raises,
     since a source on a new net would hold nothing. With `ripple`, the vx source carries a unit AC signal."""
     # The doublers sit in the core's own subcircuit (the schematic, or the core extracted alone), or on
     # the flattened core's nets in the extracted macro.
-    name, prefix = ("linebuf", "xcore_") if flat(netlist_text) else ("linebuf_core", "")
+    name, prefix = ("linebuf", "xcore_") if product is LINEBUF and flat(netlist_text) else (product.pump_cell, "")
     match = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?^(?=\.ends)", netlist_text)
     if not match:
         raise ValueError(f"the netlist has no {name}")
@@ -79,7 +141,9 @@ def held(netlist_text, vx, vg, ripple=False):
     for net in ("vx", "vg"):
         if not re.search(rf"(?m)^[xmc]\S*\s(?:[^\n=]*\s)?{prefix}{net}(?=\s)", body):
             raise ValueError(f"no device of {name} is on the net {prefix}{net}")
-    sources = f"vhold_x {prefix}vx vss dc {vx:.6f}{' ac 1' if ripple else ''}\nvhold_g {prefix}vg vss dc {vg:.6f}\n"
+    # With `doubled`, both sources carry twice a unit AC line on the supply, as the doublers would.
+    doubling = " ac 2" if doubled else ""
+    sources = f"vhold_x {prefix}vx vss dc {vx:.6f}{' ac 1' if ripple else doubling}\nvhold_g {prefix}vg vss dc {vg:.6f}{doubling}\n"
     return netlist_text[:match.end()] + sources + netlist_text[match.end():]
 
 
@@ -87,80 +151,88 @@ def trim_sources(code):
     return "\n".join(f"vtrim{bit} trim{bit} 0 dc {{vdd*{(code >> bit) & 1}}}" for bit in range(5))
 
 
-def pump_transient(code=16, reltol="1e-5", waves=None):
-    """The whole circuit, warm-started, at mid-supply input: vx, vg and the offset, averaged over the last 20 clock periods.
-    `waves` names a file in the bench's folder for the output and Vddx of the whole run."""
+def pump_transient(code=16, reltol="1e-5", waves=None, product=LINEBUF):
+    """The whole circuit, warm-started, at mid-supply input: vx, vg, the outputs and the offset, averaged
+    over the last 20 clock periods. `waves` names a file in the bench's folder for the first output and
+    Vddx of the whole run."""
     stop = PUMP_TRANSIENT_US
     record = "" if waves is None else f"""
 .control
 run
-wrdata {waves} v(out) v(vddx)
+wrdata {waves} v({product.outputs[0]}) v(vddx)
 quit
 .endc"""
+    window = f"from={stop - LEVEL_WINDOW_US}u to={stop}u"
+    probed = {"vx": f"{product.pump}.vx", "vg": f"{product.pump}.vg", "vddx": "vddx", **{net: net for net in product.outputs}}
+    probed.update({f"seed{index}": net for index, net in enumerate(product.nodeset)})
+    measures = "\n".join(f".meas tran level_{name} avg v({net}) {window}" for name, net in probed.items())
     body = f"""
 .include "{os.environ['SIGNOFF_NETLIST']}"
-.include "{ROOT}/cells/linebuf.spice"
-{(ROOT / "benches/environment_warm.spice").read_text()}
-{(ROOT / "benches/warm_start.spice").read_text()}
+.include "{ROOT}/cells/{product.top}.spice"
+{(ROOT / f"benches/{product.environment}_warm.spice").read_text()}
+{(ROOT / "benches" / product.warm_start).read_text()}
 .options reltol={reltol} vntol=1e-9
-xdut vdd 0 inp out out clk ibias trim4 trim3 trim2 trim1 trim0 vddx linebuf
-vinput input_source 0 dc {{vdd/2}}
-rinput input_source inp 600
+{product.dut.format(inputs=product.inputs, load=product.load)}
 {trim_sources(code)}
 .tran 10n {stop}u 0 2n
-.save v(out) v(inp) v(vddx) v(xdut.xcore.vx) v(xdut.xcore.vg)
-.meas tran level_vx avg v(xdut.xcore.vx) from={stop - LEVEL_WINDOW_US}u to={stop}u
-.meas tran level_vg avg v(xdut.xcore.vg) from={stop - LEVEL_WINDOW_US}u to={stop}u
-.meas tran level_vddx avg v(vddx) from={stop - LEVEL_WINDOW_US}u to={stop}u
-.meas tran level_out avg v(out) from={stop - LEVEL_WINDOW_US}u to={stop}u
-.meas tran level_inp avg v(inp) from={stop - LEVEL_WINDOW_US}u to={stop}u
+.save {" ".join(f"v({net})" for net in probed.values())}
+{measures}
 {record}
 """
     text = run(f"pump_code{code}", probes(body))
-    levels = {name: value(text, f"level_{name}") for name in ("vx", "vg", "vddx", "out", "inp")}
-    levels["offset"] = levels["out"] - levels["inp"]
+    levels = {name: value(text, f"level_{name}") for name in probed}
+    levels["offset"] = levels[product.outputs[0]] - levels[product.outputs[1]]
+    levels["nodeset"] = {net: levels.pop(f"seed{index}") for index, net in enumerate(product.nodeset)}
     return levels
 
 
-def held_levels(analysis):
+def held_levels(analysis, product=LINEBUF):
     """One loosely-toleranced pump transient for the levels at which an analysis holds vx and vg, printed."""
-    levels = pump_transient(reltol="1e-4")
+    levels = pump_transient(reltol="1e-4", product=product)
     print(f"* {analysis} with vx and vg held at the levels of one pump transient")
     print(f"held_vx_v = {levels['vx']:.4f}")
     print(f"held_vg_v = {levels['vg']:.4f}")
     return levels
 
 
-# The loop is broken at inn: a large inductor closes it at DC, a large capacitor injects the test signal.
-LOOP_BREAK = """lbreak out inn 1e6
-cinject inn probe 1
-vprobe probe 0 dc 0 ac 1"""
-
-
-def held_body(levels, code, analysis, input_line="vinput input_source 0 dc {vdd/2}", broken_loop=False, netlist_text=None, ripple=False):
+def held_body(levels, code, analysis, input_line=None, broken_loop=False, netlist_text=None, ripple=False, product=LINEBUF, load=None, doubled=False):
     """A deck body of the circuit with the clock stopped and vx, vg held at a pump transient's levels.
-    With `broken_loop`, inn is fed back through LOOP_BREAK, so the loop gain is -v(out) / v(inn).
-    `netlist_text` replaces signoff's netlist, for a bench that plants a deliberate offset."""
+    With `broken_loop`, the product's broken instance is used (the line buffer's loop gain is then
+    -v(out) / v(inn)). `netlist_text` replaces signoff's netlist, for a bench that plants a deliberate offset
+    or breaks a loop inside the cell; `load` replaces the product's default load."""
     netlist = folder() / ("held_cells_ripple.spice" if ripple else "held_cells.spice")
-    netlist.write_text(held(netlist_text or cells(), levels["vx"], levels["vg"], ripple))
+    netlist.write_text(held(netlist_text or cells(), levels["vx"], levels["vg"], ripple, product, doubled))
+    dut = product.broken_dut if broken_loop else product.dut
     return f"""
 .include "{netlist}"
-.include "{ROOT}/cells/linebuf.spice"
-.include "{ROOT}/benches/environment_held.spice"
-xdut vdd 0 inp {"inn" if broken_loop else "out"} out clk ibias trim4 trim3 trim2 trim1 trim0 vddx linebuf
-{LOOP_BREAK if broken_loop else ""}
-{input_line}
-rinput input_source inp 600
+.include "{ROOT}/cells/{product.top}.spice"
+.include "{ROOT}/benches/{product.environment}_held.spice"
+{dut.format(inputs=product.inputs if input_line is None else input_line, load=product.load if load is None else load)}
 {trim_sources(code)}
+{seeds(levels)}
 {analysis}
 """
+
+
+def seeds(levels):
+    """.nodeset lines from the levels of a pump transient, where its product names any."""
+    nodeset = levels.get("nodeset", {})
+    return "\n".join(f".nodeset v({net})={volts:.6f}" for net, volts in nodeset.items())
+
+
+def system_bench(deck, name, report):
+    """A whole-circuit bench: run the deck with the stress of every MOSFET, and print the deck's own
+    figures through `report` (folder, log text) and the stress figures."""
+    text, devices = whole_circuit(deck, name)
+    report(folder(), text)
+    stress.print_figures(devices, text)
 
 
 def vdd():
     return float(os.environ["SIGNOFF_VDD"])
 
 
-def operating_points(levels, steps, prints, name, netlist_text=None):
+def operating_points(levels, steps, prints, name, netlist_text=None, product=LINEBUF):
     """One run of several operating points with vx and vg held. Each step is a list of alter or option
     commands; the expressions in `prints` are echoed as NAME_STEP = value."""
     lines = [".control"]
@@ -169,7 +241,7 @@ def operating_points(levels, steps, prints, name, netlist_text=None):
         for label, expression in prints.items():
             lines += [f"let result = {expression}", f'echo "{label}_{index} = $&result"']
     lines += ["quit", ".endc"]
-    text = run(name, held_body(levels, 16, "\n".join(lines), netlist_text=netlist_text))
+    text = run(name, held_body(levels, 16, "\n".join(lines), netlist_text=netlist_text, product=product))
     return [{label: value(text, f"{label}_{index}") for label in prints} for index in range(len(steps))]
 
 
@@ -177,10 +249,10 @@ def code_alters(code):
     return [f"alter vtrim{bit} dc = {vdd() * ((code >> bit) & 1):.6f}" for bit in range(5)]
 
 
-def offset(levels, code, name, temp=None, netlist_text=None):
-    """Output minus input at mid-supply and one trim code, on an operating point with vx and vg held."""
+def offset(levels, code, name, temp=None, netlist_text=None, product=LINEBUF):
+    """The product's output offset at mid-supply and one trim code, on an operating point with vx and vg held."""
     step = code_alters(code) + ([] if temp is None else [f"option temp={temp}"])
-    return operating_points(levels, [step], {"offset": "v(out) - v(inp)"}, name, netlist_text)[0]["offset"]
+    return operating_points(levels, [step], {"offset": product.offset}, name, netlist_text, product)[0]["offset"]
 
 
 def whole_circuit(deck, name):
