@@ -237,3 +237,51 @@ drift of large corrections (U7), each with its attempts.
      - All of them run on the drawn macro, in copies of 7b148c7.
      - Records outside CI (The drawn macro)
      - done on 7b148c7: ``make crossings`` (``stability``, ``transfer``, ``tail``, ``trimdac`` and ``system`` at the eight crossings, and the block benches once their decks were mended; the model, noise and trim benches are not part of it), ``make mismatch`` (idle current 0.4054 to 0.4788 mA over the eight samples), ``make powerup`` (with the two end codes), ``make drift`` (all eight samples), ``make tail-ammeter`` (within 2.5 ppm), ``make merged-pair`` and ``make profile``. Three cases stand in the pending list: the DC loop gain at fs, 1.98 V, 85 C (V3), Vddx - Vdd of 1.3229 and 1.3274 V at ff, 1.62 V, 85 C against the 1.33 V target, and the drift of 3.9 to 5.6 mV corrections (U7)
+
+The headphone driver
+--------------------
+
+The plan of the fully differential headphone driver was reviewed once before it was built (H1 to H5,
+in the review of the headphone driver plan). The first cut is on the schematic. The last column gives
+what the CI run of commit aa1ff9e printed for ``signoff/linebuf_hp.toml``, unless a row names a block bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - H1
+     - With a common-source stage 2 and stage 3, the path from o1 to the output does not invert, so Cm1 would be positive feedback.
+     - serious
+     - Stage 2 is a PMOS common source whose current an NMOS mirror returns to the class-AB node, so it does not invert; stage 3 inverts. Each cell states its stage's sign. The loop benches raise when a loop's phase at its lowest frequency is not near 0 deg, which is what a swapped sign gives.
+     - ``hp_output`` block bench (signs at 1 kHz), ``hp_stability``, planted fault ``hp_stage2_inverting`` (stage 2's drain on o2, against ``hp_main_typ``)
+     - passes at tt and fast: every loop case starts near 0 deg and the worst phase margin is 53.14 and 58.25 deg (below the 55 deg row at tt, pending); the block bench gives 0 deg from o1 to o2 and 180 deg from o2 to out at every corner; the planted fault (stage 2's drain on o2) latches both outputs at 0 V and fails ``hp_main_typ`` with no tone at the load (0.0001 Vpp) in the same CI run
+   * - H2
+     - At 32 Ohm stage 3's gain is under one, so the inner Miller loop splits the poles only through stage 2's gain.
+     - serious
+     - Stage 2 runs at 113 uA a side (gm2 about 1.6 mS) against the plan's 65 uA, which its block bench found short (6.5 MHz at tt). Cm2 is 2 pF for the common mode (Design failures).
+     - ``hp_stability`` (``inner_ugb_mhz``, differential and common-mode loops at both loads and three levels), ``hp_output`` block bench
+     - open: the inner loop's unity-gain frequency at idle is 6.15 MHz at tt and 12.33 MHz at fast (``hp_stability``), against 2.5 times the 2.97 MHz crossing (7.4 MHz) at tt, after Cm2 grew from 0.2 to 2 pF for the common mode; the block bench gave 10.1 MHz with Cm2 at 0.2 pF. The differential UGB is 2.969 and 3.320 MHz; at slow the bench stops without a figure (pending)
+   * - H3
+     - The 16 Ohm stretch row at 0.8 V peak needed 50 mA.
+     - serious
+     - The stretch row is 10 mW into 16 Ohm (1.13 Vpp, 35 mA peak), and the output devices are sized for 35 mA at 0.35 V of Vds at every corner (NMOS W/L 3700, PMOS W/L 9000).
+     - ``hp_thd`` (stretch row ``hp_power``), ``hp_output`` block bench (35 mA drive at 0.35 V)
+     - met at tt and slow, missed at fast: ``hp_power`` -92.93, -110.95 and -54.02 dB against -60 dB (stretch, in the pending list); 35.05 mA at 0.35 V with at least 51 uA in the off device at every corner in the block bench
+   * - H4
+     - The outputs walk apart before Vddx is up, to opposite rails if the clock never starts.
+     - serious
+     - A mute shorts o1p to o1n and o2p to o2n and holds the outputs together until a detector sees Vddx about 1 V above Vdd (release 1.02 to 1.04 V, hysteresis 0.21 to 0.26 V in its block bench); it mutes again when Vddx falls.
+     - ``hp_system`` (``hp_pop``), ``hp_clock_stopped``, ``hp_mute`` block bench
+     - passes: ``hp_pop`` 5.85, 9.60 and 0.37 mV at tt, slow and fast against 10 mV; ``hp_clock_stopped`` 0.008, 0.991 and 0.0004 mV; the stretch row ``hp_pop_goal`` (1 mV) is missed at tt and slow
+   * - H5
+     - The line buffer's trim bench alone would spend the CPU budget.
+     - serious
+     - One whole-driver transient a corner serves the main, start-up, pop, common-mode, current, spur and rating rows; each mismatch sample runs one held search, one pump-running transient and the PSRR sweep in one command bench.
+     - README, CPU time
+     - passes: the configuration cost 76.0 CPU minutes summed per run folder (benches 70.0, the planted fault 6.0) against 80, and the whole CI 173 CPU minutes against 200, in the CI run of aa1ff9e alone on 8 cores (42.5 minutes of wall time; README, CPU time)

@@ -6,6 +6,8 @@ about 1.3 to 1.6 V above Vdd. Vddx comes from an on-chip charge pump (two cross-
 and a native source follower), so the pair works from below ground to Vdd - 0.15 V with no N/P crossover
 and no offset step across common mode. The pair is folded into a current-driven Monticelli class-AB
 output stage with Miller compensation, and a 5-bit current DAC at the folding nodes trims the offset.
+The project also holds the first cut of a fully differential headphone driver built on the same input
+stage, pump and trim DAC (Headphone driver, below).
 
 ```
             clk --> clock driver --> ph1, ph1b, ph2, ph2b
@@ -85,6 +87,23 @@ about 35 minutes by the sum, which was not run on such a machine.
 | macro configuration (DRC, LVS, extraction, LEF, macro bench) | | 6.9 of wall time | 4.2 |
 | the three configurations | | 386, the CPU time of the whole run | 69.9, with about 0.5 for `make layout netlist` (timed in `make sim`) |
 
+The headphone driver's configuration, on the schematic, from the CI run of commit aa1ff9e, alone on the
+machine on 8 cores. In that run every bench of the buffer took 1.3 to 1.45 times its time in the run of
+579a9c5 above, the plain transfer deck among them, whose deck and netlist did not change, so the machine
+ran slower than it did then: the buffer's three configurations summed to 97.2 CPU minutes (81.9, 11.5
+and 3.8) and the whole CI to 173.2 CPU minutes against the budget of 200, in 42.5 minutes of wall time.
+
+| Bench of the headphone driver | Runs | CPU minutes |
+|---|---|---|
+| hp_trim (held search, trimmed offset, PSRR) | 8 | 24.5 |
+| hp_system | 3 | 21.0 |
+| hp_thd | 3 | 12.1 |
+| hp_stability | 3 | 7.3 |
+| hp_noise | 3 | 4.7 |
+| hp_clock_stopped | 3 | 0.5 |
+| planted stage-2 fault (hp_system at tt) | 1 | 6.0 |
+| the configuration (budget 80) | 24 | 76.0 |
+
 The levers, each tried on one bench at tt with its figures before and after, the solver profile that
 chose them and every row's figure at tt before and after are in Records outside CI (Sign-off cost).
 
@@ -155,8 +174,8 @@ The drawn core and the drawn macro with its LEF, into `build/layout/`:
 
 The project needs `signoff`, the machine's sign-off command, together with ngspice, Magic, netgen,
 KLayout and the SKY130 PDK under `$PDK_ROOT`. `.ci/run` builds the layout and runs every check of the
-three configurations in `signoff/`. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
-means that every failure is on the pending list in `signoff/pending`. `make crossings`, `make mismatch`,
+four configurations in `signoff/`, the headphone driver's among them. Only a last line of `SIGNOFF PASS`
+is signed off; `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`. `make crossings`, `make mismatch`,
 `make drift`, `make powerup`, `make tail-ammeter`, `make merged-pair` and `make profile` repeat the
 records outside CI.
 
@@ -173,11 +192,101 @@ records outside CI.
 | `trim4` to `trim0` | input | static trim code, `trim4` the MSB; 10000 is the untrimmed code |
 | `vddx` | output | local supply, brought out for probing only |
 
+## Headphone driver
+
+linebuf_hp is the fully differential version of the buffer, for driving a 32 Ohm earpiece or headphone
+bridge-tied between `outp` and `outn` at a gain of -1 set by on-chip poly resistors. It keeps the
+buffer's input technique: the same 5 V PMOS pair, tail and tail reference on the pumped Vddx, so the
+input common mode may sit anywhere from ground to Vdd with no N/P crossover. The clock driver, the
+charge pump and the trim DAC are the buffer's cells, included unchanged. The pair is folded into two
+cascoded outputs (o1p, o1n); each side then has a non-inverting stage 2, a Monticelli class-AB output
+stage with 1.8 V output devices for 35 mA, and nested Miller capacitors (Cm1 to o1, Cm2 to stage 2's
+output). An output common-mode loop senses both outputs through 100 kOhm and steers stage 1's loads,
+and a mute holds the two sides together until a detector sees Vddx at least about 1 V above Vdd. The
+first cut is on the schematic only; nothing of it is drawn yet.
+
+```
+          clk --> clock driver --> pump --> vddx                     (the buffer's cells)
+                                              | tail and n-well
+  inp -- Rin --+--> PMOS pair, folded cascode --> o1p --> stage 2 (+) --> class-AB (-) --+--> outp
+  inn -- Rin --+-->   (fully differential)    --> o1n --> stage 2 (+) --> class-AB (-) --+--> outn
+               |           ^ fold_a, fold_b        ^ loads steered by cmctl              |
+               +-- Rf -----+--- from outp, outn ---+-------------------------------------+
+     trim[4:0] --> trim DAC        common-mode loop <-- outp, outn sensed; Vdd/2 divider
+     vddx, vdd --> Vddx-ready detector --> mute: o1p to o1n, o2p to o2n, outp to outn
+```
+
+| Block | Subcircuit | What it holds |
+|---|---|---|
+| Input stage | `linebuf_hp_input` | the buffer's `linebuf_input` (pair, tail, tail reference, folded cascode) and cascoded PMOS loads steered by the common-mode loop |
+| Output side, placed twice | `linebuf_hp_output` | stage 2 (PMOS common source into an NMOS mirror), floating class-AB control with translinear stacks, output NMOS W/L 3700 and low-threshold PMOS W/L 9000, Cm1 4.8 pF, Cm2 2 pF |
+| Common-mode loop | `linebuf_hp_cmfb` | 100 kOhm sense resistors with 0.5 pF bypass, a Vdd/2 divider with its filter, a degenerated NMOS error pair |
+| Gain network | `linebuf_hp_gain` | Rin and Rf of 10 kOhm, each four `res_high_po_1p41` segments |
+| Mute | `linebuf_hp_mute` | a Vddx-ready detector with hysteresis and transmission gates across o1p and o1n, o2p and o2n, and from each output to a common node |
+| Top | `linebuf_hp` | the above with the buffer's clock driver, pump and trim DAC |
+
+### Results of the first cut
+
+Every figure below comes from a simulation of the schematic in the CI run of commit aa1ff9e (clean clone,
+empty HOME, alone on the machine), which ended SIGNOFF OPEN for `signoff/linebuf_hp.toml`: every row
+that misses stands in `signoff/pending` with its reason. The rows are the project's own, from the plan
+of the headphone driver, and are held as strictly as the buffer's locked rows. The benches hold Vx and
+Vg at the levels of one pump transient and stop the clock for the AC, noise, THD and trim runs, as the
+buffer's do.
+
+| Row | Limit | tt | slow | fast | Unit | Bench |
+|---|---|---|---|---|---|---|
+| `hp_main_typ`, `hp_main`: 100 kHz, 1.6 Vpp tone into 32 Ohm after power-up, THD | at most -40 | -63.19 | -50.65 | -50.34 | dB | `hp_system` |
+| `hp_thd`: 1 kHz, 1.6 Vpp into 32 Ohm, THD | at most -75 | -96.54 | -115.36 | **-57.69** | dB | `hp_thd` |
+| (static transfer's figure beside it) | | -95.07 | -109.60 | -57.75 | dB | `hp_thd` |
+| `hp_noise`: differential output, 20 Hz to 20 kHz | at most 15 | 7.84 | 7.16 | 8.91 | uVrms | `hp_noise` |
+| `hp_offset_trimmed`, 8 samples at tt | at most 1.0 | 0.010 to 0.524 | | | mV | `hp_trim` |
+| `hp_psrr`, 8 samples at tt | at least 70 | **50.39 to 62.96** | | | dB | `hp_trim` |
+| `hp_cm`: largest deviation of the common mode from Vdd/2, idle | within +/-30 | **-258.0** | **-345.1** | -14.1 | mV | `hp_system` |
+| `hp_phase_margin`: worst of 12 cases | at least 55 | **53.14** | **no figure** | 58.25 | deg | `hp_stability` |
+| `hp_ugb`: differential loop at 32 Ohm | at least 2 | 2.969 | **no figure** | 3.320 | MHz | `hp_stability` |
+| common-mode loop (stated) | | 81.88 deg, 0.967 MHz | | 80.69 deg, 0.818 MHz | | `hp_stability` |
+| inner Miller loop's unity gain at idle (stated) | | 6.15 | | 12.33 | MHz | `hp_stability` |
+| `hp_iq`: pump included | at most 1.2 | **3.453** | | | mA | `hp_system` |
+| `hp_rating_5v` | at most 5.0 | 4.052 | 3.884 | 4.233 | V | `hp_system` |
+| `hp_rating_1v8` | at most 1.98 | **2.125** | 1.913 | **2.258** | V | `hp_system` |
+| `hp_startup`: Vddx and both outputs settled | at most 50 | **no figure** | **no figure** | **no figure** | us | `hp_system` |
+| `hp_pop`: largest differential excursion to the tone's start | at most 10 | 5.85 | 9.60 | 0.37 | mV | `hp_system` |
+| `hp_clock_stopped` | at most 10 | 0.008 | 0.991 | 0.0004 | mV | `hp_clock_stopped` |
+| `hp_power` (stretch): 1.13 Vpp into 16 Ohm, 1 kHz, THD | at most -60 | -92.93 | -110.95 | **-54.02** | dB | `hp_thd` |
+| `hp_spur` (stretch) | at most -90 | -96.18 | **-86.74** | -113.24 | dBV | `hp_system` |
+| `hp_pop_goal` (stretch) | at most 1 | **5.85** | **9.60** | 0.37 | mV | `hp_system` |
+
+Figures in bold miss their row. The driver powers up, its pump starts, the mute releases and it drives
+the tone into 32 Ohm at every corner, and the mute holds the outputs together with the clock stopped.
+The main fault of the first cut is its output common mode: after power-up at tt and slow it cycles
+between about 0.6 and 1.1 V with a period of about 3.5 us, while the differential output is unaffected.
+That cycle is why the quiescent current, the common mode and the start-up have no passing figure; the
+five attempts on it are in Design failures. The common-mode loop itself has 82 deg and 0.97 MHz at tt,
+so the cycle is a large-signal one. At slow the stability bench finds no operating point at a
+differential output of 0.8 V, and at fast the 1 kHz THD is -57.7 dB, neither traced yet.
+
+
+The whole driver at typical (power-up, pump start, the mute's release, idle and a 100 kHz tone into 32
+Ohm with 100 pF a side), on the schematic:
+
+    make sim-hp
+
+| Port | Direction | Description |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.62 to 1.98 V |
+| `inp`, `inn` | input | differential signal through Rin, any common mode from 0 to Vdd |
+| `outp`, `outn` | output | bridge-tied load of 16 to 32 Ohm, 100 pF a side; `outp` is in phase with `inn` |
+| `clk` | input | 10 MHz, 0 to Vdd |
+| `ibias` | input | 10 uA into the driver |
+| `trim4` to `trim0` | input | static trim code, 10000 untrimmed |
+| `vddx` | output | local supply, for probing only |
+
 ## Files
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block, and the top level `linebuf.spice` |
+| `cells/` | one SPICE subcircuit a block, and the top levels `linebuf.spice` and `linebuf_hp.spice` (the headphone driver) |
 | `layout/` | the Magic scripts of the macro, the core and their blocks, and the picture script |
 | `benches/` | ngspice decks and command benches |
 | `linebuf/` | the production trim search, the error and noise model, the measurements (THD, spur, linearity, loop margins, trim step, tail fingers, device stress), the merge of the extraction's parallel fingers and the bench helpers |
