@@ -222,10 +222,12 @@ def seeds(levels):
 
 def system_bench(deck, name, report):
     """A whole-circuit bench: run the deck with the stress of every MOSFET, and print the deck's own
-    figures through `report` (folder, log text) and the stress figures."""
+    figures through `report` (folder, log text) and the stress figures. Returns the run's output and the
+    judged devices."""
     text, devices = whole_circuit(deck, name)
     report(folder(), text)
     stress.print_figures(devices, text)
+    return text, devices
 
 
 def vdd():

@@ -81,10 +81,19 @@ def worst(devices, values):
     return max(found)
 
 
+KINDS = (("stress_v", netlist.HIGH_VOLTAGE, "5 V"), ("stress_1v8_v", netlist.LOW_VOLTAGE, "1.8 V"))
+
+
+def bounds(devices, log_text):
+    """{figure: (largest bound, device path)} for the 5 V and the 1.8 V devices."""
+    values = read_values(log_text)
+    return {figure: worst([device for device in devices if pattern.match(device.model)], values) for figure, pattern, _ in KINDS}
+
+
 def print_figures(devices, log_text):
     """Print the largest bound of the 5 V and of the 1.8 V devices, each with the device that has it."""
-    values = read_values(log_text)
-    for figure, pattern, kind in (("stress_v", netlist.HIGH_VOLTAGE, "5 V"), ("stress_1v8_v", netlist.LOW_VOLTAGE, "1.8 V")):
-        bound, path = worst([device for device in devices if pattern.match(device.model)], values)
+    found = bounds(devices, log_text)
+    for figure, _, kind in KINDS:
+        bound, path = found[figure]
         print(f"{figure} = {bound:.4f}")
         print(f"* largest {kind} device bound at {path}")

@@ -248,6 +248,7 @@ buffer's do.
 | common-mode loop (stated) | | 81.88 deg, 0.967 MHz | | 80.69 deg, 0.818 MHz | | `hp_stability` |
 | inner Miller loop's unity gain at idle (stated) | | 6.15 | | 12.33 | MHz | `hp_stability` |
 | `hp_iq`: pump included | at most 1.2 | **3.453** | | | mA | `hp_system` |
+| `hp_rating`: largest voltage over the device's rating (5.0 V; 1.98 V), computed from the two rows below for that run, which did not print it yet | at most 1 | **1.073** | 0.966 | **1.140** | | `hp_system` |
 | `hp_rating_5v` | at most 5.0 | 4.052 | 3.884 | 4.233 | V | `hp_system` |
 | `hp_rating_1v8` | at most 1.98 | **2.125** | 1.913 | **2.258** | V | `hp_system` |
 | `hp_startup`: Vddx and both outputs settled | at most 50 | **no figure** | **no figure** | **no figure** | us | `hp_system` |
