@@ -28,10 +28,14 @@ class Product:
     pump_cell: str          # that subcircuit's name
     environment: str        # bench file prefix: PREFIX.spice, PREFIX_warm.spice, PREFIX_held.spice
     warm_start: str
-    outputs: tuple          # the two nets whose difference is the offset of a pump transient
-    offset: str             # the output offset as an ngspice expression
+    outputs: tuple          # the two nets whose difference is the output offset
     load: str = ""          # default load lines, for a product whose environment leaves the load out
     nodeset: tuple = ()     # nets whose pump-transient levels seed the held runs' operating points
+
+    @property
+    def offset(self):
+        """The output offset as an ngspice expression."""
+        return f"v({self.outputs[0]}) - v({self.outputs[1]})"
 
 
 # The loop is broken at inn: a large inductor closes it at DC, a large capacitor injects the test signal.
@@ -49,7 +53,6 @@ LINEBUF = Product(
     environment="environment",
     warm_start="warm_start.spice",
     outputs=("out", "inp"),
-    offset="v(out) - v(inp)",
 )
 
 # The headphone driver's loops are opened inside its top cell by the stability bench (linebuf.hp), so
@@ -66,7 +69,6 @@ HEADPHONE = Product(
     environment="hp_environment",
     warm_start="hp_warm_start.spice",
     outputs=("outp", "outn"),
-    offset="v(outp) - v(outn)",
     load="rload outp outn 32\ncloadp outp 0 100p\ncloadn outn 0 100p",
     # The mute's detector and gate drive are bistable, so a held operating point with no seed can find
     # no solution or the muted one.
