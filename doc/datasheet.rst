@@ -127,7 +127,7 @@ Rows that judge eight fixed-seed mismatch samples at tt give the worst sample.
      - slow
      - fast
      - Source
-   * - Deviation from a best-fit line, 0.15 V to Vdd - 0.15 V (``deviation``)
+   * - Deviation from a best-fit line at nine equally spaced inputs, 0.15 V to Vdd - 0.15 V (``deviation``)
      - at most 80 uV
      - 2.056
      - 0.522
@@ -199,7 +199,7 @@ Rows that judge eight fixed-seed mismatch samples at tt give the worst sample.
      - 3.6337
      - 4.1321
      - extracted
-   * - Start-up, Vdd at 1.6 V to settled (``startup``)
+   * - Start-up at code 10000, Vdd at 1.6 V to settled (``startup``)
      - at most 50 us
      - 4.285
      - 5.205
@@ -352,8 +352,11 @@ Offset and trim
 ---------------
 
 The production trim is a binary search of the 5-bit code on the offset measured at mid-supply input,
-starting from the untrimmed code 10000. One step moves the offset by about 0.55 mV, and the range is at
-least 8.2 mV either way (``trim_step`` and ``trim_range`` above). The table gives the eight fixed-seed
+starting from the untrimmed code 10000. After power-up the offset reaches its final value only once the
+trim DAC's bias node has settled, about 40 us at tt (extracted macro, a run of the power-up deck on
+commit 7b148c7; Design failures, Trim DAC slow to settle after power-up), so the trim reads it after
+that. One step moves the offset by about 0.55 mV, and the range is at least 8.2 mV either way
+(``trim_step`` and ``trim_range`` above). The table gives the eight fixed-seed
 mismatch samples at tt, 27 C, on the extracted macro. The search decides on operating points with Vx and
 Vg held at the levels of one pump transient ("held"), and its first decision, at the untrimmed code,
 gives the untrimmed magnitude. The trimmed magnitude comes from a whole-circuit transient with the pump
@@ -452,7 +455,7 @@ The curves are made by ``make plots`` from the bench folders of the same CI run 
 
    Deviation of the static transfer from its best-fit line at the three corners, from the model bench's
    DC sweep with the clock stopped (extracted macro). The ``deviation`` row comes from the transfer bench
-   with the pump running.
+   with the pump running, at nine equally spaced inputs only.
 
 .. figure:: loop.png
 

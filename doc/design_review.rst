@@ -182,7 +182,7 @@ drift of large corrections (U7), each with its attempts.
      - moderate
      - ``stability`` prints the lowest DC loop gain of the three levels, and an own row holds it at 70 dB or more. The crossings gain sf and fs, each at 1.62 V, -40 C and at 1.98 V, 85 C, and run the transfer bench beside the loop.
      - ``stability`` (own row ``dc_loop_gain``), crossing records
-     - held at the sign-off corners, missed at one crossing: lowest DC loop gain 82.94, 86.29 and 73.5 dB at tt, slow and fast, with the deviation row at 2.056, 0.522 and 9.598 uV; at the crossings (``make crossings`` on 7b148c7) 61.63 dB at fs, 1.98 V, 85 C misses the 70 dB row and stands in the pending list with five attempts (V3), the other seven crossings give 70.97 dB or more, and the transfer's deviation is at most 22.1 uV, at fs, 1.98 V, 85 C
+     - held at the sign-off corners, missed at one crossing: lowest DC loop gain 82.94, 86.29 and 73.5 dB at tt, slow and fast, with the deviation row at 2.056, 0.522 and 9.598 uV (nine equally spaced inputs); at the crossings (``make crossings`` on 7b148c7) 61.63 dB at fs, 1.98 V, 85 C misses the 70 dB row and stands in the pending list with five attempts (V3), the other seven crossings give 70.97 dB or more, and the transfer's deviation is at most 22.1 uV, at fs, 1.98 V, 85 C
    * - U4
      - The class-AB idle current is set by the translinear stacks against the output fingers, and drawn apart they would move the idle current, the output pole and the THD.
      - serious
