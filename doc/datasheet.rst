@@ -353,9 +353,9 @@ Offset and trim
 
 The production trim is a binary search of the 5-bit code on the offset measured at mid-supply input,
 starting from the untrimmed code 10000. After power-up the offset reaches its final value only once the
-trim DAC's bias node has settled, about 40 us at tt (extracted macro, a run of the power-up deck on
-commit 7b148c7; Design failures, Trim DAC slow to settle after power-up), so the trim reads it after
-that. One step moves the offset by about 0.55 mV, and the range is at least 8.2 mV either way
+trim DAC's bias node has settled, about 40 us at tt (extracted macro, the power-up deck's run at code
+10000 in Design failures, Trim DAC slow to settle after power-up), so the trim reads it after that.
+One step moves the offset by about 0.55 mV, and the range is at least 8.2 mV either way
 (``trim_step`` and ``trim_range`` above). The table gives the eight fixed-seed
 mismatch samples at tt, 27 C, on the extracted macro. The search decides on operating points with Vx and
 Vg held at the levels of one pump transient ("held"), and its first decision, at the untrimmed code,
